@@ -1,0 +1,22 @@
+from . import common, filter
+from orrbq_meas import thd
+
+FREQUENCY = 50.0
+AMPLITUDE = 0.0875
+SETTLE_PERIODS = 4
+PERIODS = 8
+
+
+def bench(setting):
+    code, fc = filter.calibrated_code(setting)
+    stop = (SETTLE_PERIODS + PERIODS) / FREQUENCY
+    signal = f"vsig sig pre dc 0 sin(0 {AMPLITUDE} {FREQUENCY})"
+    control = f"tran 20u {stop} 0 20u\nwrite thd.raw v(vout)"
+    common.run(setting, "thd", common.deck(setting, "thd", filter.bench_body(code, signal), control))
+    plot = common.plots(setting, "thd.raw")[0]
+    common.report({"code": code, "fc_hz": fc,
+                   "thd_db": thd.thd_db(plot.scale, plot["v(vout)"], FREQUENCY, periods=PERIODS)})
+
+
+if __name__ == "__main__":
+    common.main(bench)
