@@ -13,14 +13,14 @@ vc1 code1 0 0
 vc2 code2 0 {vdd}
 vc3 code3 0 {vdd}
 vc4 code4 0 0
-xdac vdda 0 iref en osc_en kick code0 code1 code2 code3 code4 vt if_osc irep iamp vcm iob isu isr orrbq_dac
+xdac vdda 0 iref en osc_en kick code0 code1 code2 code3 code4 vt if_osc irep iamp vcm iob isu isr isv orrbq_dac
 rosc if_osc 0 1g
 rob iob 0 1g
 
 * preamplifier follows VCM
 epre pre 0 vcm 0 1
 rsrc pre vin 100k
-xcore vdda 0 vin vout vcm vt irep iamp isu isr orrbq_core
+xcore vdda 0 vin vout vcm vt irep iamp isu isr isv orrbq_core
 cload vout 0 2p
 
 but ut 0 v=8.617333e-5*(temper+273.15)

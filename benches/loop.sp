@@ -13,7 +13,7 @@ vc1 code1 0 0
 vc2 code2 0 {vdd}
 vc3 code3 0 {vdd}
 vc4 code4 0 0
-xdac vdda 0 iref en osc_en kick code0 code1 code2 code3 code4 vt if_osc irep iamp vcm iob isu isr orrbq_dac
+xdac vdda 0 iref en osc_en kick code0 code1 code2 code3 code4 vt if_osc irep iamp vcm iob isu isr isv orrbq_dac
 rosc if_osc 0 1g
 rob iob 0 1g
 epre pre 0 vcm 0 1
@@ -22,7 +22,7 @@ cload vout 0 2p
 
 * the sense input is a gate, so voltage injection alone gives the exact loop gain
 vinj vts vt dc 0 ac 1
-xbranch vdda 0 vt vts x_f vm x_s o_s vcm irep iamp isu isr orrbq_branch
+xbranch vdda 0 vt vts x_f vm x_s o_s vcm irep iamp isu isr isv orrbq_branch
 xssf vin x_s o_s 0 orrbq_ssf
 xfvf vt o_s vout x_f 0 orrbq_fvf
 cw_xf x_f 0 10f

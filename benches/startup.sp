@@ -1,4 +1,4 @@
-orrbq startup: shared branch and biquads after supply ramps of 10 us and 5 ms, and after the hand-over from the oscillator
+orrbq startup: shared branch and biquads settled after supply ramps of 10 us and 5 ms, timed from the end of the ramp, and after the hand-over from the oscillator
 .include $ROOT/spice/orrbq_core.spice
 .include $ROOT/spice/orrbq_analog.spice
 
@@ -87,7 +87,7 @@ let bad = abs(@m.xa.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] - @m.xa.xcore.xs
 let late_a = max(late_a, vecmax(bad * time))
 let bad = abs(@m.xa.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id] - @m.xa.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id][last]) gt 0.05 * abs(@m.xa.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id][last])
 let late_a = max(late_a, vecmax(bad * time))
-let settle_a_ms = 1000 * (late_a - 0)
+let settle_a_ms = 1000 * (late_a - 10e-6)
 
 * copy b
 let late_b = 0
@@ -101,7 +101,7 @@ let bad = abs(@m.xb.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] - @m.xb.xcore.xs
 let late_b = max(late_b, vecmax(bad * time))
 let bad = abs(@m.xb.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id] - @m.xb.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id][last]) gt 0.05 * abs(@m.xb.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id][last])
 let late_b = max(late_b, vecmax(bad * time))
-let settle_b_ms = 1000 * (late_b - 0)
+let settle_b_ms = 1000 * (late_b - 5e-3)
 
 * copy c
 let late_c = 0

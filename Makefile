@@ -1,0 +1,51 @@
+CELLS := orrbq_dac orrbq_branch orrbq_ssf orrbq_fvf orrbq_osc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/orrbq.toml
+
+.PHONY: all build netlist rtl schematics cal test early-en track-ends dac-sweep hold sections clean
+
+all: cal
+
+build: netlist rtl
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $*.sch >/dev/null
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/orrbq_cal.vvp
+
+build/rtl/orrbq_cal.vvp: rtl/orrbq_cal.sv rtl/build.sh
+	bash rtl/build.sh
+
+# the schematics are generated from xschem/src and committed
+schematics:
+	python3 tools/mksch.py $(CELLS:%=xschem/src/%.cell)
+
+cal: build
+	signoff sim $(CONFIG) cal --corner tt
+
+test: build
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+early-en: build
+	signoff sim $(CONFIG) cal_early_en --corner tt
+
+track-ends: build
+	signoff sim $(CONFIG) track_ends --corner tt
+
+dac-sweep: build
+	signoff sim $(CONFIG) dac_sweep --corner tt
+
+hold: build
+	signoff sim $(CONFIG) hold --corner tt
+
+sections: build
+	signoff sim $(CONFIG) sections --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,79 @@
+import shutil
+
+import numpy as np
+
+from . import common, filter
+
+CLOCK_HZ = 32768.0
+RUN_AFTER_DONE = 12e-3
+POWER_WINDOW = 4e-3
+
+BENCH = """
+vdda vdda 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vdd})
+ren vddd en 1k
+rrstn vddd rstn 1k
+iref iref 0 2n
+rref iref 0 10g
+cref iref 0 1p
+vclk clock 0 pulse(0 {vdd} 20u 10n 10n %(half)s %(period)s)
+rclk clock clk 1k
+epre vin_src 0 vcm 0 1
+rsrc vin_src vin 100k
+xip vdda 0 vddd 0 vin vout vcm iref clk rstn en done code0 code1 code2 code3 code4 orrbq
+cload vout 0 2p
+"""
+
+
+def transient(setting, stop):
+    period = 1.0 / CLOCK_HZ
+    body = BENCH % {"half": f"{period / 2 - 10e-9:.9g}", "period": f"{period:.9g}"}
+    control = "\n".join([
+        "save v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda)",
+        f"tran 1u {stop} 0 5u",
+        "write cal.raw v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda)"])
+    includes = ("orrbq_core.spice", "orrbq_analog.spice", "orrbq_logic.spice", "orrbq.spice")
+    common.run(setting, "cal", common.deck(setting, "cal", body, control, includes))
+    return common.plots(setting, "cal.raw")[0]
+
+
+def rising(time, wave, level):
+    above = np.flatnonzero(wave > level)
+    if above.size == 0:
+        return None
+    index = above[0]
+    if index == 0:
+        return time[0]
+    fraction = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def bench(setting):
+    vvp = common.ROOT / "build" / "rtl" / "orrbq_cal.vvp"
+    if not vvp.is_file():
+        raise common.BenchError(f"{vvp} is missing: run make first")
+    shutil.copy(vvp, setting.folder / "orrbq_cal.vvp")
+
+    stop = 428 / CLOCK_HZ + 2e-3 + RUN_AFTER_DONE
+    plot = transient(setting, stop)
+    time = plot.scale
+    half = setting.vdd / 2
+    release = rising(time, np.real(plot["v(rstn)"]), half)
+    done = rising(time, np.real(plot["v(done)"]), half)
+    if release is None or done is None:
+        raise common.BenchError("DONE never rose" if release is not None else "RSTN never rose")
+    if time[-1] - done < POWER_WINDOW + 1e-3:
+        raise common.BenchError(f"DONE at {done * 1e3:.2f} ms leaves no settled window for the power")
+    code = sum(int(np.real(plot[f"v(code{bit})"])[-1] > half) << bit for bit in range(5))
+
+    window = time >= time[-1] - POWER_WINDOW
+    current = -np.real(plot["i(vdda)"])
+    average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+
+    fc, attenuation = filter.sweep_cutoff(setting, [code], "ac")[code]
+    common.report({"code": code, "t_done_ms": (done - release) * 1e3, "power_nw": average * setting.vdd * 1e9,
+                   "fc_hz": fc, "atten_1k_db": attenuation})
+
+
+if __name__ == "__main__":
+    common.main(bench)
