@@ -5,18 +5,24 @@ import numpy as np
 from . import common, filter
 
 CLOCK_HZ = 32768.0
-RUN_AFTER_DONE = 12e-3
+RUN_AFTER_DONE = 16e-3
 POWER_WINDOW = 4e-3
+
+# nodes within 10 mV and follower currents within 5 % of their final values
+CORE = "xip.xanalog.xcore"
+SETTLED = [f"v({CORE}.vm)", f"v({CORE}.o_s)", "v(vout)",
+           f"@m.{CORE}.xssf.xm1.msky130_fd_pr__nfet_01v8[id]", f"@m.{CORE}.xfvf.xm3.msky130_fd_pr__pfet_01v8[id]"]
 
 BENCH = """
 vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vdd})
 ren vddd en 1k
-rrstn vddd rstn 1k
-iref iref 0 2n
+vrstn rstn_src 0 pwl(0 0 10u 0 10.01u {vdd})
+rrstn rstn_src rstn 1k
+iref iref 0 pwl(0 0 10u 2n)
 rref iref 0 10g
 cref iref 0 1p
-vclk clock 0 pulse(0 {vdd} 20u 10n 10n %(half)s %(period)s)
+vclk clock 0 pulse(0 {vdd} 1u 10n 10n %(half)s %(period)s)
 rclk clock clk 1k
 epre vin_src 0 vcm 0 1
 rsrc vin_src vin 100k
@@ -27,11 +33,11 @@ cload vout 0 2p
 
 def transient(setting, stop):
     period = 1.0 / CLOCK_HZ
-    body = BENCH % {"half": f"{period / 2 - 10e-9:.9g}", "period": f"{period:.9g}"}
+    body = BENCH % {"half": f"{period / 2 - 10e-9:.9g}", "period": f"{period:.9g}"} + common.OSCILLATOR_OPTIONS + "\n"
     control = "\n".join([
-        "save v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda)",
-        f"tran 1u {stop} 0 5u",
-        "write cal.raw v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda)"])
+        "save v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda) " + " ".join(SETTLED),
+        f"tran 1u {stop} 0 {common.OSCILLATOR_STEP} uic",
+        "write cal.raw v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda) " + " ".join(SETTLED)])
     includes = ("orrbq_core.spice", "orrbq_analog.spice", "orrbq_logic.spice", "orrbq.spice")
     common.run(setting, "cal", common.deck(setting, "cal", body, control, includes))
     return common.plots(setting, "cal.raw")[0]
@@ -46,6 +52,17 @@ def rising(time, wave, level):
         return time[0]
     fraction = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
     return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def settled_after(time, plot, start):
+    late = start
+    for name in SETTLED:
+        wave = np.real(plot[name])
+        band = 0.05 * abs(wave[-1]) if "[id]" in name else 0.010
+        outside = np.flatnonzero(np.abs(wave - wave[-1]) > band)
+        if outside.size:
+            late = max(late, time[outside[-1]])
+    return late - start
 
 
 def bench(setting):
@@ -70,9 +87,13 @@ def bench(setting):
     current = -np.real(plot["i(vdda)"])
     average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
+    handover = settled_after(time, plot, done)
+    if time[-1] - done - handover < POWER_WINDOW:
+        raise common.BenchError(f"the branch had not settled {(time[-1] - done) * 1e3:.1f} ms after DONE")
+
     fc, attenuation = filter.sweep_cutoff(setting, [code], "ac")[code]
-    common.report({"code": code, "t_done_ms": (done - release) * 1e3, "power_nw": average * setting.vdd * 1e9,
-                   "fc_hz": fc, "atten_1k_db": attenuation})
+    common.report({"code": code, "t_done_ms": (done - release) * 1e3, "t_handover_ms": handover * 1e3,
+                   "power_nw": average * setting.vdd * 1e9, "fc_hz": fc, "atten_1k_db": attenuation})
 
 
 if __name__ == "__main__":

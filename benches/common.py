@@ -46,6 +46,11 @@ def code_sources(code):
     return "\n".join(f"vc{bit} code{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(code_bits(code)))
 
 
+# the oscillator's comparator needs small steps and a tight truncation error, or it double-switches
+OSCILLATOR_OPTIONS = ".option method=gear trtol=1 reltol=3e-3"
+OSCILLATOR_STEP = "200n"
+
+
 def deck(setting, title, body, control, includes=("orrbq_core.spice", "orrbq_analog.spice")):
     lines = [f"orrbq {title}",
              f".include {setting.header}",

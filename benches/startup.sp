@@ -1,17 +1,14 @@
-orrbq startup: shared branch and biquads settled after supply ramps of 10 us and 5 ms, timed from the end of the ramp, and after the hand-over from the oscillator
+orrbq startup: shared branch and biquads settled after supply ramps of 10 us and 5 ms, timed from the end of the ramp
 .include $ROOT/spice/orrbq_core.spice
 .include $ROOT/spice/orrbq_analog.spice
 
 * a: 10 us ramp, b: 5 ms ramp, both at code 13 with the oscillator off
-* c: 10 us ramp, then the oscillator holds the leg for a calibration and hands it back at 13.06 ms
-voe oe 0 pwl(0 0 61u 0 61.01u {vdd} 13.06m {vdd} 13.06001m 0)
-vki ki 0 pwl(0 0 61u 0 61.01u {vdd} 305u {vdd} 305.01u 0)
 
 * copy a
 vsa sa 0 pwl(0 0 10u {vdd})
 rsa sa vdda_a 1
 rena sa en_a 1k
-irefa iref_a 0 2n
+irefa iref_a 0 pwl(0 0 10u 2n)
 rrefa iref_a 0 10g
 crefa iref_a 0 1p
 roea 0 osc_en_a 1k
@@ -31,7 +28,7 @@ cosca osc_a 0 20f
 vsb sb 0 pwl(0 0 5m {vdd})
 rsb sb vdda_b 1
 renb sb en_b 1k
-irefb iref_b 0 2n
+irefb iref_b 0 pwl(0 0 5m 2n)
 rrefb iref_b 0 10g
 crefb iref_b 0 1p
 roeb 0 osc_en_b 1k
@@ -47,32 +44,11 @@ xb vdda_b 0 vin_b vout_b vcm_b iref_b en_b osc_en_b kick_b c0_b c1_b c2_b c3_b c
 cloadb vout_b 0 2p
 coscb osc_b 0 20f
 
-* copy c
-vsc sc 0 pwl(0 0 10u {vdd})
-rsc sc vdda_c 1
-renc sc en_c 1k
-irefc iref_c 0 2n
-rrefc iref_c 0 10g
-crefc iref_c 0 1p
-roec oe osc_en_c 1k
-rkic ki kick_c 1k
-rc0c sc c0_c 1k
-rc2c sc c2_c 1k
-rc3c sc c3_c 1k
-rc1c 0 c1_c 1k
-rc4c 0 c4_c 1k
-eprec pre_c 0 vcm_c 0 1
-rsrcc pre_c vin_c 100k
-xc vdda_c 0 vin_c vout_c vcm_c iref_c en_c osc_en_c kick_c c0_c c1_c c2_c c3_c c4_c osc_c orrbq_analog
-cloadc vout_c 0 2p
-coscc osc_c 0 20f
-
-.save v(xa.vt) v(xb.vt) v(xc.vt)
-.save v(xa.xcore.vm) v(xa.xcore.o_s) v(vout_a) @m.xa.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id] v(xb.xcore.vm) v(xb.xcore.o_s) v(vout_b) @m.xb.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xb.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id] v(xc.xcore.vm) v(xc.xcore.o_s) v(vout_c) @m.xc.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xc.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id]
+.save v(xa.xcore.vm) v(xa.xcore.o_s) v(vout_a) @m.xa.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id] v(xb.xcore.vm) v(xb.xcore.o_s) v(vout_b) @m.xb.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xb.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
-tran 5u 35m
+tran 5u 25m uic
 let last = length(time) - 1
 
 * copy a
@@ -103,24 +79,10 @@ let bad = abs(@m.xb.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id] - @m.xb.xcore.xf
 let late_b = max(late_b, vecmax(bad * time))
 let settle_b_ms = 1000 * (late_b - 5e-3)
 
-* copy c
-let late_c = 0
-let bad = abs(v(xc.xcore.vm) - v(xc.xcore.vm)[last]) gt 0.01
-let late_c = max(late_c, vecmax(bad * time))
-let bad = abs(v(xc.xcore.o_s) - v(xc.xcore.o_s)[last]) gt 0.01
-let late_c = max(late_c, vecmax(bad * time))
-let bad = abs(v(vout_c) - v(vout_c)[last]) gt 0.01
-let late_c = max(late_c, vecmax(bad * time))
-let bad = abs(@m.xc.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] - @m.xc.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id][last]) gt 0.05 * abs(@m.xc.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id][last])
-let late_c = max(late_c, vecmax(bad * time))
-let bad = abs(@m.xc.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id] - @m.xc.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id][last]) gt 0.05 * abs(@m.xc.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id][last])
-let late_c = max(late_c, vecmax(bad * time))
-let settle_c_ms = 1000 * (late_c - 0.01306)
 
-let t_settle_ms = max(max(settle_a_ms, settle_b_ms), settle_c_ms)
+let t_settle_ms = max(settle_a_ms, settle_b_ms)
 echo "settle_fast_ms = $&settle_a_ms"
 echo "settle_slow_ms = $&settle_b_ms"
-echo "settle_handover_ms = $&settle_c_ms"
 echo "t_settle_ms = $&t_settle_ms"
 .endc
 .end

@@ -39,14 +39,14 @@ def frequency(time, wave, level, start):
 def bench(setting):
     stop = SETTLE + WINDOW
     control = "\n".join([
-        "save v(osc)",
-        f"tran 0.2u {stop} 0 0.5u",
+        "save v(osc) v(vout) v(sig)",
+        f"tran 0.2u {stop} 0 {common.OSCILLATOR_STEP}",
         "write osc.raw v(osc)",
         "alter voe dc = 0",
         "op",
         "ac dec 40 1 10k",
         "write ac.raw v(vout) v(sig)"])
-    body = BENCH + common.code_sources(CODE) + "\n"
+    body = BENCH + common.code_sources(CODE) + "\n" + common.OSCILLATOR_OPTIONS + "\n"
     common.run(setting, "track", common.deck(setting, "track", body, control))
     osc = common.plots(setting, "osc.raw")[0]
     f_osc = frequency(osc.scale, np.real(osc["v(osc)"]), setting.vdd / 2, SETTLE)

@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry gives what failed, the run that showed it, the cause and the fix. Figures come from schematic simulations through `signoff sim signoff/orrbq.toml BENCH --corner CORNER`.
+
+## FVF quality factor 0.70 instead of 1.31
+
+The first .ac of the core at tt gave Q = 0.70 for the FVF section against sqrt(C2/C1) = 1.31. The follower M3 was W/L 1/4 with L = 20 um and needed VSG = 0.90 V, which left the shunt M4 only 42 mV of VSD, so M4 sat in its triode region and loaded the output. M3 was widened and shortened until the dc bench showed at least 3 UT on both sides of the FVF window at every corner (M3 W/L 0.67, M4 W/L 1000).
+
+## Sink left with 20 mV of VDS
+
+The replica device PR2 was sized at 45 times the density of the SSF sources to give the sink 0.13 V of VDS, but at W 0.42 um and L 1 um its short and narrow channel cut that to 20 mV (dc bench, tt). PR2 is now W 0.42 um, L 16 um, which gives 3.3 to 5.3 UT over the three corners.
+
+## VT loop with a second stable state at ss_cold
+
+At ss_cold, 1.62 V and 0 C, the dc bench found VT 66 mV above its reference and a loop gain of 6 dB. The VT input MA2 had its drain on a PMOS diode of W/L 0.5, whose VSG of 0.79 V left MA2 in its triode region once VT was high, so a high VT starved the sink and held itself. Two degeneration diodes per side had also pulled the tail below saturation. The input pair is now W/L 0.5 so its sources sit lower, the output mirror is W/L 20 so AO sits higher, and one diode per side remains. VT now lands within 6 mV of its reference at every corner.
+
+## DAC non-monotonic at the major carries
+
+The dac_sweep bench at tt gave 0.21 nA for bit 0 and 0.035 nA for the step from code 1 to code 2, with steps down at codes 4, 8, 12, 16, 20, 24 and 28. The unit legs, the diode and the fixed leg had different widths, and the kit's models are binned by finger width, so devices meant to match had thresholds tens of millivolts apart. Every device of the mirror is now built from 2 um fingers. The steps now agree within 5 % and the span is 0.683 to 1.439 of code 13.
+
+## VCM filter held by leakage
+
+A pseudo-resistor of two diode-connected PMOS and a 20 pF capacitor was put between the VCM generator and the VCM pin to filter its noise below 0.1 Hz. At ss_cold the pseudo-resistor conducted 1e-19 A at 0.38 V, so VCM settled where junction leakage and the simulator's gmin put it (0.40 V against 0.77 V). A resistance that leakage does not dominate cannot be made with the kit's devices at this corner, so the filter was removed. The VCM generator now runs at 2 nA with larger devices, which took the integrated noise from 63 uV to 47 uV at tt.
+
+## Start-up of 22 ms
+
+The startup bench gave 22 ms for both supply ramps and 21 ms after the hand-over, against 9.5 ms. At 3 nA the SSF capacitors charge for about 10 ms, and VM stays low until VT reaches its reference because the VT amplifier holds the sink off. Two start-up injectors now work from the DAC's gate line: one feeds VT while the amplifier's output current is below 0.2 nA, and one feeds X_S while a copy of M2 carries less than about 80 % of its current. Both are off once the branch has settled. The ramps now settle in 7 ms after the ramp ends at tt.
+
+## THD of -23 dB
+
+The thd bench gives -22.7 dB at tt, -21.4 dB at ss_cold and -23.4 dB at ff_hot, against -40 dB. The second harmonic comes from the SSF (4.5 mV of 65 mV at O_S, ff_hot). In both sections the follower carries its bias less the current of C1, and for a weak-inversion follower that current is a fraction m = (v/UT)(f/f0)/Q of its bias, 0.9 for the SSF with Q = 0.54 at 50 Hz and 175 mVpp. The follower's VGS then moves as ln(1 + m sin), which puts the second harmonic near m/4 of the VGS swing. This is not fixed in this cut. A lower gm/I in the followers (degeneration or moderate inversion) lowers m in proportion, and the row stays pending.
