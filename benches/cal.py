@@ -5,7 +5,7 @@ import numpy as np
 from . import common, filter
 
 CLOCK_HZ = 32768.0
-RUN_AFTER_DONE = 16e-3
+RUN_AFTER_DONE = 13e-3
 POWER_WINDOW = 4e-3
 
 # nodes within 10 mV and follower currents within 5 % of their final values
@@ -57,7 +57,8 @@ def rising(time, wave, level):
 def settled_after(time, plot, start):
     late = start
     for name in SETTLED:
-        wave = np.real(plot[name])
+        # ngspice writes a saved device current as i(@m...[id])
+        wave = np.real(plot[f"i({name})" if name.startswith("@") else name])
         band = 0.05 * abs(wave[-1]) if "[id]" in name else 0.010
         outside = np.flatnonzero(np.abs(wave - wave[-1]) > band)
         if outside.size:
@@ -71,7 +72,7 @@ def bench(setting):
         raise common.BenchError(f"{vvp} is missing: run make first")
     shutil.copy(vvp, setting.folder / "orrbq_cal.vvp")
 
-    stop = 428 / CLOCK_HZ + 2e-3 + RUN_AFTER_DONE
+    stop = 428 / CLOCK_HZ + 0.5e-3 + RUN_AFTER_DONE
     plot = transient(setting, stop)
     time = plot.scale
     half = setting.vdd / 2

@@ -7,7 +7,7 @@ from pathlib import Path
 from orrbq_meas import rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
-FAILURE = re.compile(r"(?im)^.*(\berror\b|aborted|timestep too small|singular matrix|"
+FAILURE = re.compile(r"(?im)^.*(\berror\b|\bfatal\b|aborted|timestep too small|singular matrix|"
                      r"no such vector|could not find|cannot open|unknown subckt|measure .* failed).*$")
 
 

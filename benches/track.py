@@ -6,7 +6,7 @@ from orrbq_meas import response
 DESIGN_RATIO = 1.0 / 256
 CODE = 16
 SETTLE = 2.5e-3
-WINDOW = 1.0e-3
+WINDOW = 0.5e-3
 
 BENCH = """
 vdda vdda 0 {vdd}
