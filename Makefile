@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/orrbq.toml
 
-.PHONY: all build netlist rtl schematics cal test early-en track-ends dac-sweep hold sections clean
+.PHONY: all build netlist rtl schematics cal test sections clean
 
 all: cal
 
@@ -31,18 +31,6 @@ cal: build
 test: build
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
-
-early-en: build
-	signoff sim $(CONFIG) cal_early_en --corner tt
-
-track-ends: build
-	signoff sim $(CONFIG) track_ends --corner tt
-
-dac-sweep: build
-	signoff sim $(CONFIG) dac_sweep --corner tt
-
-hold: build
-	signoff sim $(CONFIG) hold --corner tt
 
 sections: build
 	signoff sim $(CONFIG) sections --corner tt

@@ -1,3 +1,4 @@
+import resource
 import shutil
 
 import numpy as np
@@ -94,7 +95,8 @@ def bench(setting):
 
     fc, attenuation = filter.sweep_cutoff(setting, [code], "ac")[code]
     common.report({"code": code, "t_done_ms": (done - release) * 1e3, "t_handover_ms": handover * 1e3,
-                   "power_nw": average * setting.vdd * 1e9, "fc_hz": fc, "atten_1k_db": attenuation})
+                   "power_nw": average * setting.vdd * 1e9, "fc_hz": fc, "atten_1k_db": attenuation,
+                   "cpu_minutes": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60})
 
 
 if __name__ == "__main__":

@@ -38,8 +38,6 @@ Other tools are used where the machine has them: ngspice 45 with d_cosim, Icarus
 | `make test` | pytest, then `signoff run` |
 | `make schematics` | regenerates the xschem schematics from `xschem/src/*.cell` |
 | `make sections` | SSF and FVF alone at tt, ω0 and Q beside the formula |
-| `make early-en` | calibration with EN raised 20 ms before reset release, against a static sweep of f_OSC per code |
-| `make track-ends` | tracking at codes 0 and 31 |
 
 ## Files
 

@@ -24,8 +24,24 @@ A pseudo-resistor of two diode-connected PMOS and a 20 pF capacitor was put betw
 
 ## Start-up of 22 ms
 
-The startup bench gave 22 ms for both supply ramps and 21 ms after the hand-over, against 9.5 ms. At 3 nA the SSF capacitors charge for about 10 ms, and VM stays low until VT reaches its reference because the VT amplifier holds the sink off. Two start-up injectors now work from the DAC's gate line: one feeds VT while the amplifier's output current is below 0.2 nA, and one feeds X_S while a copy of M2 carries less than about 80 % of its current. Both are off once the branch has settled. The ramps now settle in 7 ms after the ramp ends at tt.
+The startup bench gave 22 ms for both supply ramps and 21 ms after the hand-over, against 9.5 ms. At 3 nA the SSF capacitors charge for about 10 ms, and VM stays low until VT reaches its reference because the VT amplifier holds the sink off. Two start-up injectors now work from the DAC's gate line: one feeds VT while the amplifier's output current is below 0.2 nA, and one feeds X_S while a copy of M2 carries less than about 80 % of its current. Both are off once the branch has settled.
 
 ## THD of -23 dB
 
 The thd bench gives -22.7 dB at tt, -21.4 dB at ss_cold and -23.4 dB at ff_hot, against -40 dB. The second harmonic comes from the SSF (4.5 mV of 65 mV at O_S, ff_hot). In both sections the follower carries its bias less the current of C1, and for a weak-inversion follower that current is a fraction m = (v/UT)(f/f0)/Q of its bias, 0.9 for the SSF with Q = 0.54 at 50 Hz and 175 mVpp. The follower's VGS then moves as ln(1 + m sin), which puts the second harmonic near m/4 of the VGS swing. This is not fixed in this cut. A lower gm/I in the followers (degeneration or moderate inversion) lowers m in proportion, and the row stays pending.
+
+## Gate line parked at VDDA after the supply ramp
+
+With the injectors in place the startup bench still gave 13.9 ms at tt. The DAC's gate line couples to VDDA through about 15 pF of gate capacitance, so it rose with the supply and left every leg off, and the 2 nA of IREF took 1.5 to 2 ms to pull it down far enough for any leg to conduct. A 20 pF capacitor from the gate line to VSSA now holds it low during the ramp, so the diode settles it from below, where it is fast. A 40 pF capacitor gave 9.4 ms at ss_cold but slowed the gate line's final settling to about 4 ms after the kick, longer than the 80 cycles that the logic waits before bit 4, so 20 pF was kept (startup bench: 5.6 ms at tt, 10.7 ms at ss_cold, 7.0 ms at ff_hot, before the final run).
+
+## No valid model for the start-up sense device at ss
+
+The startup bench aborted at ss_cold at its first time point. The kit's ss model bin for nfet W 0.42 um, L 20 um has a negative Pclm, which ngspice treats as fatal. The sense device is now four nfet of W 1 um and L 19 um in series, the size of M2, which the dc bench had already run at every corner.
+
+## Logic never reset in the whole-IP bench
+
+The first cal run at tt left every logic output low and DONE never rose. RSTN rose with the supply before the first clock edge, and in the simulation the asynchronous reset acts only on an edge of RSTN or of the clock, so no flip-flop was ever reset. The bench now holds RSTN low until the supply has reached its level and starts the clock 1 us into the ramp, as the SoC's clock and power-on reset would.
+
+## Whole-IP calibration at 14 CPU minutes
+
+The cal bench at tt took 14.5 CPU minutes (ngspice, this machine), against a budget of 10. The oscillator alone costs about 36 s a simulated millisecond, because its comparator needs steps of 200 ns or less and a tight truncation error (trtol 1) to switch once per crossing, and the rest of the IP about doubles that. The oscillator's comparator has five gain stages and a Schmitt trigger, and each adds fast nodes. The budget is missed in this cut and stays recorded in the README.
