@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/orrbq.toml
 
-.PHONY: all build netlist rtl schematics cal test sections clean
+.PHONY: all build netlist rtl schematics cal test sections osc-sweep clean
 
 all: cal
 
@@ -34,6 +34,9 @@ test: build
 
 sections: build
 	signoff sim $(CONFIG) sections --corner tt
+
+osc-sweep: build
+	signoff sim $(CONFIG) osc_sweep --corner tt
 
 clean:
 	rm -rf build

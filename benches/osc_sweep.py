@@ -1,28 +1,11 @@
 import numpy as np
 
-from . import cal, common
+from . import cal, common, track
 from orrbq_meas import code as calibration
 
 DWELL = 0.6e-3
 SKIP = 0.25e-3
 START = 2.5e-3
-
-BENCH = """
-vdda vdda 0 {vdd}
-iref iref 0 2n
-rref iref 0 10g
-cref iref 0 1p
-ven en 0 {vdd}
-voe oe 0 {vdd}
-roe oe osc_en 1k
-vki ki 0 dc 0 pwl(0 {vdd} 244u {vdd} 244.01u 0)
-rki ki kick 1k
-epre pre 0 vcm 0 1
-rsrc pre vin 100k
-xip vdda 0 vin vout vcm iref en osc_en kick code0 code1 code2 code3 code4 osc orrbq_analog
-cload vout 0 2p
-cosc osc 0 20f
-"""
 
 
 def code_steps(vdd):
@@ -40,7 +23,7 @@ def code_steps(vdd):
 
 def bench(setting):
     stop = START + 32 * DWELL
-    body = BENCH + code_steps(setting.vdd) + "\n" + common.OSCILLATOR_OPTIONS + "\n"
+    body = track.BENCH + code_steps(setting.vdd) + "\n" + common.OSCILLATOR_OPTIONS + "\n"
     control = f"save v(osc)\ntran 0.2u {stop} 0 {common.OSCILLATOR_STEP}\nwrite sweep.raw v(osc)"
     common.run(setting, "sweep", common.deck(setting, "osc_sweep", body, control))
     plot = common.plots(setting, "sweep.raw")[0]

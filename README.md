@@ -22,7 +22,27 @@ orrbq is a self-tuning fourth-order 250 Hz low-pass filter for the ECG front end
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a schematic simulation: `signoff run signoff/orrbq.toml` of the first-cut commit, on this machine, at the three corners of the locked limits (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with resistors and capacitors high, ff_hot at 1.98 V and 70 C with them low). Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+
+| Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Cutoff after calibration (cal) | 237.5 to 262.5 Hz | 248.6 Hz, code 13 | 243.6 Hz, code 15 | 247.6 Hz, code 11 | met on the schematic |
+| 10 Hz gain less 1 kHz gain (cal) | at least 44 dB | 51.4 dB | 51.8 dB | 51.5 dB | met on the schematic |
+| DONE after reset release (cal) | at most 15 ms | 13.05 ms | 13.05 ms | 13.05 ms | met |
+| Power after calibration (cal) | at most 40 nW at tt | 23.2 nW | | | met |
+| Branch settled after the hand-over (cal) | at most 9.5 ms | 6.1 ms | 7.8 ms | 5.4 ms | met |
+| THD, 175 mVpp at 50 Hz (thd) | at most -40 dB | -23.2 dB | -22.3 dB | -24.3 dB | pending |
+| Noise, 0.5 to 200 Hz (noise) | at most 60 uV | 46.3 uV | 43.6 uV | 54.5 uV | met on the schematic, stretch of 40 uV missed |
+| Tracking, 30 samples (track) | within 2.5 % | | 10 samples stall, others -10.5 to +59.8 % | | pending |
+| Start-up after the supply ramp (startup) | at most 9.5 ms | 5.8 ms | 10.8 ms | 7.4 ms | pending at ss_cold |
+| Phase margin of the VT loop (loop) | at least 60 deg | 89.0 deg | 91.9 deg | 88.7 deg | met |
+| Least window of the stack (dc) | at least 3 UT | 5.2 UT | 4.6 UT | 3.03 UT | met |
+| VT headroom below VDDA (dc) | at least 10 mV | 356 mV | 60 mV | 730 mV | met |
+| DAC span, I(0)/I(13) and I(31)/I(13) (dac_sweep) | at most 0.70, at least 1.40 | 0.683, 1.439 | 0.684, 1.439 | 0.682, 1.439 | met |
+
+The cal bench simulates the whole IP from the supply ramp through DONE and 13 ms beyond it, then runs .ac at the code found. It took 15.7 CPU minutes at tt, 13.3 at ss_cold and 14.5 at ff_hot (its `cpu_minutes` figure), against a budget of 10 minutes a corner. The whole `signoff run` took 24 minutes 48 seconds of wall time and 144 CPU minutes on this machine's 8 cores; `.ci/run` prints its own wall time at the end.
+
+A static sweep of f_OSC per code at tt (`make osc-sweep`, run from the first cut) predicts code 13, and the calibration at tt found 13 in the final run and 12 in an earlier one. f_OSC at code 13 lies 0.03 counts under the decision threshold, where an asynchronous window reads 126 or 127.
 
 ## Use
 

@@ -16,7 +16,7 @@ At ss_cold, 1.62 V and 0 C, the dc bench found VT 66 mV above its reference and 
 
 ## DAC non-monotonic at the major carries
 
-The dac_sweep bench at tt gave 0.21 nA for bit 0 and 0.035 nA for the step from code 1 to code 2, with steps down at codes 4, 8, 12, 16, 20, 24 and 28. The unit legs, the diode and the fixed leg had different widths, and the kit's models are binned by finger width, so devices meant to match had thresholds tens of millivolts apart. Every device of the mirror is now built from 2 um fingers. The steps now agree within 5 % and the span is 0.683 to 1.439 of code 13.
+The dac_sweep bench at tt gave 0.21 nA for bit 0 and 0.035 nA for the step from code 1 to code 2, with steps down at codes 4, 8, 12, 16, 20, 24 and 28. The unit legs, the diode and the fixed leg had different widths, and the kit's models are binned by width, so devices meant to match fell in different bins with thresholds tens of millivolts apart. Every device of the mirror is now built from 2 um fingers, after which the steps agree within 5 % at tt and 16 % at ff_hot, and the span is 0.682 to 1.439 of code 13 at all three corners (dac_sweep bench).
 
 ## VCM filter held by leakage
 
@@ -28,7 +28,7 @@ The startup bench gave 22 ms for both supply ramps and 21 ms after the hand-over
 
 ## THD of -23 dB
 
-The thd bench gives -22.7 dB at tt, -21.4 dB at ss_cold and -23.4 dB at ff_hot, against -40 dB. The second harmonic comes from the SSF (4.5 mV of 65 mV at O_S, ff_hot). In both sections the follower carries its bias less the current of C1, and for a weak-inversion follower that current is a fraction m = (v/UT)(f/f0)/Q of its bias, 0.9 for the SSF with Q = 0.54 at 50 Hz and 175 mVpp. The follower's VGS then moves as ln(1 + m sin), which puts the second harmonic near m/4 of the VGS swing. This is not fixed in this cut. A lower gm/I in the followers (degeneration or moderate inversion) lowers m in proportion, and the row stays pending.
+The thd bench gives -23.2 dB at tt, -22.3 dB at ss_cold and -24.3 dB at ff_hot, against -40 dB (signoff run of the first cut). The second harmonic comes from the SSF (4.5 mV of 65 mV at O_S, ff_hot). In both sections the follower carries its bias less the current of C1, and for a weak-inversion follower that current is a fraction m = (v/UT)(f/f0)/Q of its bias, 0.9 for the SSF with Q = 0.54 at 50 Hz and 175 mVpp. The follower's VGS then moves as ln(1 + m sin), which puts the second harmonic near m/4 of the VGS swing. This is not fixed in this cut. A lower gm/I in the followers (degeneration or moderate inversion) lowers m in proportion, and the row stays pending.
 
 ## Gate line parked at VDDA after the supply ramp
 
@@ -45,3 +45,11 @@ The first cal run at tt left every logic output low and DONE never rose. RSTN ro
 ## Whole-IP calibration at 14 CPU minutes
 
 The cal bench at tt took 14.5 CPU minutes (ngspice, this machine), against a budget of 10. The oscillator alone costs about 36 s a simulated millisecond, because its comparator needs steps of 200 ns or less and a tight truncation error (trtol 1) to switch once per crossing, and the rest of the IP about doubles that. The oscillator's comparator has five gain stages and a Schmitt trigger, and each adds fast nodes. The budget is missed in this cut and stays recorded in the README.
+
+## Oscillator stalls under mismatch
+
+The track bench with 30 mismatch samples at ss_cold (signoff run of the first cut) gave no oscillation after 2.5 ms in 10 samples, and ratio errors from -10.5 % to +59.8 % in the other 20, against 2.5 %. At the corners without mismatch the same oscillator runs within 5 % of its design frequency, and the whole-IP calibration at tt, ss_cold and ff_hot ends within 2.5 % of 250 Hz. The comparator is a chain of five diode-loaded stages with a Schmitt trigger and a start-up latch, and offsets along the chain can hold it on one side. This is not fixed in this cut, and the tracking row stays pending.
+
+## Two windows short at ff_hot after the sink resizing
+
+Moving the sink to six 1 um fingers raised its VDS, and with it X_F, so the dc bench gave 2.8 UT across the FVF follower M3 and 2.97 UT across the SSF source P1 at ff_hot. M3 is now W/L 0.4 and the SSF sources W/L 18, which gives at least 3.03 UT on every window at the three corners.
