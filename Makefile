@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/orrbq.toml
 
-.PHONY: all build netlist rtl schematics cal test sections osc-sweep clean
+.PHONY: all build netlist rtl schematics cal test sections osc-sweep early-en track-ends clean
 
 all: cal
 
@@ -37,6 +37,12 @@ sections: build
 
 osc-sweep: build
 	signoff sim $(CONFIG) osc_sweep --corner tt
+
+early-en: build
+	signoff sim $(CONFIG) cal_early_en --corner tt
+
+track-ends: build
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) track_ends --corner $$corner --samples 0 || exit 1; done
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ BENCH = """
 vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vdd})
 ren vddd en 1k
-vrstn rstn_src 0 pwl(0 0 10u 0 10.01u {vdd})
+vrstn rstn_src 0 pwl(0 0 %(release)s 0 %(edge)s {vdd})
 rrstn rstn_src rstn 1k
 iref iref 0 pwl(0 0 10u 2n)
 rref iref 0 10g
@@ -32,9 +32,10 @@ cload vout 0 2p
 """
 
 
-def transient(setting, stop):
+def transient(setting, stop, release):
     period = 1.0 / CLOCK_HZ
-    body = BENCH % {"half": f"{period / 2 - 10e-9:.9g}", "period": f"{period:.9g}"} + common.OSCILLATOR_OPTIONS + "\n"
+    body = BENCH % {"half": f"{period / 2 - 10e-9:.9g}", "period": f"{period:.9g}",
+                    "release": f"{release:.9g}", "edge": f"{release + 10e-9:.9g}"} + common.OSCILLATOR_OPTIONS + "\n"
     control = "\n".join([
         "save v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda) " + " ".join(SETTLED),
         f"tran 1u {stop} 0 {common.OSCILLATOR_STEP} uic",
@@ -67,14 +68,15 @@ def settled_after(time, plot, start):
     return late - start
 
 
-def bench(setting):
+def bench(setting, release=10e-6):
+    """Reset is released at the end of the 10 us supply ramp, or later to model EN raised early."""
     vvp = common.ROOT / "build" / "rtl" / "orrbq_cal.vvp"
     if not vvp.is_file():
         raise common.BenchError(f"{vvp} is missing: run make first")
     shutil.copy(vvp, setting.folder / "orrbq_cal.vvp")
 
-    stop = 428 / CLOCK_HZ + 0.5e-3 + RUN_AFTER_DONE
-    plot = transient(setting, stop)
+    stop = release + 428 / CLOCK_HZ + 0.5e-3 + RUN_AFTER_DONE
+    plot = transient(setting, stop, release)
     time = plot.scale
     half = setting.vdd / 2
     release = rising(time, np.real(plot["v(rstn)"]), half)

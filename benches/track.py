@@ -36,23 +36,28 @@ def frequency(time, wave, level, start):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
-def bench(setting):
+def ratio_error(setting, code, name="track"):
     stop = SETTLE + WINDOW
     control = "\n".join([
         "save v(osc) v(vout) v(sig)",
         f"tran 0.2u {stop} 0 {common.OSCILLATOR_STEP}",
-        "write osc.raw v(osc)",
+        f"write {name}_osc.raw v(osc)",
         "alter voe dc = 0",
         "op",
         "ac dec 40 1 10k",
-        "write ac.raw v(vout) v(sig)"])
-    body = BENCH + common.code_sources(CODE) + "\n" + common.OSCILLATOR_OPTIONS + "\n"
-    common.run(setting, "track", common.deck(setting, "track", body, control))
-    osc = common.plots(setting, "osc.raw")[0]
+        f"write {name}_ac.raw v(vout) v(sig)"])
+    body = BENCH + common.code_sources(code) + "\n" + common.OSCILLATOR_OPTIONS + "\n"
+    common.run(setting, name, common.deck(setting, name, body, control))
+    osc = common.plots(setting, f"{name}_osc.raw")[0]
     f_osc = frequency(osc.scale, np.real(osc["v(osc)"]), setting.vdd / 2, SETTLE)
-    ac = common.plots(setting, "ac.raw")[0]
+    ac = common.plots(setting, f"{name}_ac.raw")[0]
     fc = response.cutoff_hz(ac.scale, ac["v(vout)"] / ac["v(sig)"])
-    common.report({"f_osc_hz": f_osc, "fc_hz": fc, "ratio_err_pct": (fc / f_osc / DESIGN_RATIO - 1) * 100})
+    return f_osc, fc, (fc / f_osc / DESIGN_RATIO - 1) * 100
+
+
+def bench(setting):
+    f_osc, fc, error = ratio_error(setting, CODE)
+    common.report({"f_osc_hz": f_osc, "fc_hz": fc, "ratio_err_pct": error})
 
 
 if __name__ == "__main__":

@@ -41,7 +41,7 @@ The plan was reviewed twice before and during the first cut. Each case below hel
      - The search started before the DAC gate line settled and kept the MSB.
      - high
      - Drain-switched legs, a gate-line kick, 80 cycles of settling, the oscillator on the branch's own leg.
-     - cal bench from supply, EN and RSTN together; cal_early_en record with EN 20 ms early
+     - cal bench from supply, EN and RSTN together; cal_early_en record with EN 20 ms early; osc_sweep record
    * - L3
      - The three-cycle stop wait broke for an oscillator below 33 kHz.
      - medium

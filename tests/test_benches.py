@@ -1,0 +1,52 @@
+import numpy as np
+import pytest
+
+from benches import cal, common, track
+
+
+class Plot(dict):
+    pass
+
+
+def square(frequency, stop, points_per_period=64, vdd=1.8):
+    time = np.linspace(0, stop, int(stop * frequency * points_per_period) + 1)
+    return time, np.where(np.sin(2 * np.pi * frequency * time) > 0, vdd, 0.0)
+
+
+def test_rising_interpolates_the_crossing():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert cal.rising(time, np.array([0.0, 0.0, 1.8, 1.8]), 0.9) == pytest.approx(1.5)
+    assert cal.rising(time, np.array([0.0, 0.0, 0.6, 1.8]), 0.9) == pytest.approx(2.25)
+    assert cal.rising(time, np.zeros(4), 0.9) is None
+
+
+def test_frequency_of_a_square_wave():
+    time, wave = square(64e3, 2e-3)
+    assert track.frequency(time, wave, 0.9, 0.5e-3) == pytest.approx(64e3, rel=2e-3)
+    time, wave = square(32e3, 2e-3)
+    assert track.frequency(time, wave, 0.9, 0.5e-3) == pytest.approx(32e3, rel=2e-3)
+
+
+def test_a_stalled_oscillator_is_an_error():
+    time = np.linspace(0, 2e-3, 1000)
+    with pytest.raises(common.BenchError, match="only 0 oscillator edges"):
+        track.frequency(time, np.zeros_like(time), 0.9, 0.5e-3)
+
+
+def test_settling_is_the_last_excursion_after_the_start():
+    time = np.linspace(0, 20e-3, 2001)
+    late = np.where(time < 8e-3, 0.5, 0.3)
+    early = np.where(time < 3e-3, 0.5, 0.3)
+    current = np.where(time < 6e-3, 2e-9, 3e-9)
+    plot = Plot({name: early for name in cal.SETTLED if not name.startswith("@")})
+    plot.update({f"i({name})": current for name in cal.SETTLED if name.startswith("@")})
+    assert cal.settled_after(time, plot, 1e-3) * 1e3 == pytest.approx(5.0, abs=0.02)
+    plot[cal.SETTLED[0]] = late
+    assert cal.settled_after(time, plot, 1e-3) * 1e3 == pytest.approx(7.0, abs=0.02)
+
+
+def test_code_sources_follow_the_bits():
+    assert common.code_sources(13).split("\n") == ["vc0 code0 0 {1*vdd}", "vc1 code1 0 {0*vdd}", "vc2 code2 0 {1*vdd}",
+                                                   "vc3 code3 0 {1*vdd}", "vc4 code4 0 {0*vdd}"]
+    with pytest.raises(common.BenchError):
+        common.code_bits(32)

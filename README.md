@@ -42,7 +42,9 @@ Every figure below is from a schematic simulation: `signoff run signoff/orrbq.to
 
 The cal bench simulates the whole IP from the supply ramp through DONE and 13 ms beyond it, then runs .ac at the code found. It took 15.7 CPU minutes at tt, 13.3 at ss_cold and 14.5 at ff_hot (its `cpu_minutes` figure), against a budget of 10 minutes a corner. The whole `signoff run` took 24 minutes 48 seconds of wall time and 144 CPU minutes on this machine's 8 cores; `.ci/run` prints its own wall time at the end.
 
-A static sweep of f_OSC per code at tt (`make osc-sweep`, run from the first cut) predicts code 13, and the calibration at tt found 13 in the final run and 12 in an earlier one. f_OSC at code 13 lies 0.03 counts under the decision threshold, where an asynchronous window reads 126 or 127.
+A static sweep of f_OSC per code at tt (`make osc-sweep`) predicts code 13. The calibration at tt found 13, and with EN raised 20 ms before reset release (`make early-en`) it found 12, with DONE 13.04 ms after the release, the hand-over settled in 7.7 ms and the cutoff at 242.5 Hz. f_OSC at code 13 lies 0.03 counts under the decision threshold, where an asynchronous window reads 126 or 127, so both results lie within one count of the prediction. The early-EN run took 17.8 CPU minutes.
+
+Tracking at the ends of the code range (`make track-ends`, no mismatch) gave -10.9 % at code 0 and -3.7 % at code 31 at tt, and -5.9 % and -11.9 % at ss_cold, against a systematic error of 1 %.
 
 ## Use
 
@@ -58,6 +60,9 @@ Other tools are used where the machine has them: ngspice 45 with d_cosim, Icarus
 | `make test` | pytest, then `signoff run` |
 | `make schematics` | regenerates the xschem schematics from `xschem/src/*.cell` |
 | `make sections` | SSF and FVF alone at tt, ω0 and Q beside the formula |
+| `make osc-sweep` | f_OSC at every code at tt and the code that the search should find |
+| `make early-en` | calibration at tt with EN raised 20 ms before reset release |
+| `make track-ends` | tracking at codes 0 and 31 at the three corners, without mismatch |
 
 ## Files
 

@@ -9,9 +9,9 @@ Each finding of the design review (`doc/design_review.rst`) with the test or run
 | O2, L2 one current-setting device | dc bench at tt (VT within 21 to 25 mV of its reference at the three corners), hold bench over 100 ms at code 13 once settled | met: VT and VM drift below 1 uV over 100 ms at the three corners. The hold bench starts from a supply ramp at code 13, not from a calibration |
 | O3 body effect | sections bench (`make sections`), SSF and FVF alone at tt | run: SSF 252.3 Hz and Q 0.557 against 256.3 Hz and 0.560 from the formula with n, gain 0.803 against 1/n = 0.806; FVF 260.1 Hz and Q 1.314 against 265.8 Hz and 1.338. Run before the final resizing of M3, not run again |
 | B3 start-up | startup bench with 10 us and 5 ms ramps at every corner | unmet at ss_cold: 10.8 ms; 5.8 ms at tt and 7.4 ms at ff_hot |
-| O5, L3, B4 DAC gate line | cal bench from supply, EN and RSTN together at every corner; static f_OSC sweep at tt (`make osc-sweep`) | the cal bench ends within 2.6 % of 250 Hz at every corner and finds code 13 at tt, which the static sweep predicts. The run with EN raised 20 ms early is not run yet (pending) |
+| O5, L3, B4 DAC gate line | cal bench from supply, EN and RSTN together at every corner; static f_OSC sweep at tt (`make osc-sweep`) | the cal bench ends within 2.6 % of 250 Hz at every corner and finds code 13 at tt, which the static sweep predicts. With EN raised 20 ms early it finds 12 at tt (242.5 Hz), one count from the prediction, where f_OSC at code 13 is 0.03 counts under the threshold |
 | L3 counter stop | Icarus cases at 20 kHz, stopped low and stopped high (tests/test_rtl.py) | met: code 31 in each case with no unknown output |
-| O4, L5, B1 tracking | track bench, 30 samples at ss_cold | unmet: 10 of 30 samples stall, the others lie between -10.5 % and +59.8 %. The runs at codes 0 and 31 are not run yet (pending) |
+| O4, L5, B1 tracking | track bench, 30 samples at ss_cold | unmet: 10 of 30 samples stall, the others lie between -10.5 % and +59.8 %. Without mismatch, codes 0 and 31 give -10.9 % and -3.7 % at tt and -5.9 % and -11.9 % at ss_cold, against 1 %; ff_hot is not recorded yet |
 | L4, B2 trim range | dac_sweep bench at every corner, rows trim_low and trim_high | met: 0.682 to 0.684 and 1.439 |
 | B5 CI time | cal bench CPU time and the signoff run's wall time, in the README | measured: 13.3 to 15.7 CPU minutes a corner against 10, signoff run 24.8 minutes on 8 cores |
 | R2-1 oscillator offset | chopper in the oscillator; benches/osc/run_osc.py with 1 mV in series with one input | +1 mV moves f by +0.27 % and -1 mV by -0.98 % at tt, so about 0.6 %/mV stays first order |
