@@ -68,15 +68,15 @@ def settled_after(time, plot, start):
     return late - start
 
 
-def bench(setting, release=10e-6):
+def bench(setting, reset_at=10e-6):
     """Reset is released at the end of the 10 us supply ramp, or later to model EN raised early."""
     vvp = common.ROOT / "build" / "rtl" / "orrbq_cal.vvp"
     if not vvp.is_file():
         raise common.BenchError(f"{vvp} is missing: run make first")
     shutil.copy(vvp, setting.folder / "orrbq_cal.vvp")
 
-    stop = release + 428 / CLOCK_HZ + 0.5e-3 + RUN_AFTER_DONE
-    plot = transient(setting, stop, release)
+    stop = reset_at + 428 / CLOCK_HZ + 0.5e-3 + RUN_AFTER_DONE
+    plot = transient(setting, stop, reset_at)
     time = plot.scale
     half = setting.vdd / 2
     release = rising(time, np.real(plot["v(rstn)"]), half)

@@ -5,7 +5,7 @@ EARLY = 20e-3
 
 
 def bench(setting):
-    cal.bench(setting, release=EARLY + 10e-6)
+    cal.bench(setting, reset_at=EARLY + 10e-6)
 
 
 if __name__ == "__main__":
