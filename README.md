@@ -44,7 +44,7 @@ The cal bench simulates the whole IP from the supply ramp through DONE and 13 ms
 
 A static sweep of f_OSC per code at tt (`make osc-sweep`) predicts code 13. The calibration at tt found 13, and with EN raised 20 ms before reset release (`make early-en`) it found 12, with DONE 13.04 ms after the release, the hand-over settled in 7.7 ms and the cutoff at 242.5 Hz. f_OSC at code 13 lies 0.03 counts under the decision threshold, where an asynchronous window reads 126 or 127, so both results lie within one count of the prediction. The early-EN run took 17.8 CPU minutes.
 
-Tracking at the ends of the code range (`make track-ends`, no mismatch) gave -10.9 % at code 0 and -3.7 % at code 31 at tt, and -5.9 % and -11.9 % at ss_cold, against a systematic error of 1 %.
+Tracking at the ends of the code range (`make track-ends`, no mismatch) gave -10.9 % at code 0 and -3.7 % at code 31 at tt, -5.9 % and -11.9 % at ss_cold, and -3.1 % and -4.3 % at ff_hot, against a systematic error of 1 %.
 
 ## Use
 

@@ -11,7 +11,7 @@ Each finding of the design review (`doc/design_review.rst`) with the test or run
 | B3 start-up | startup bench with 10 us and 5 ms ramps at every corner | unmet at ss_cold: 10.8 ms; 5.8 ms at tt and 7.4 ms at ff_hot |
 | O5, L3, B4 DAC gate line | cal bench from supply, EN and RSTN together at every corner; static f_OSC sweep at tt (`make osc-sweep`) | the cal bench ends within 2.6 % of 250 Hz at every corner and finds code 13 at tt, which the static sweep predicts. With EN raised 20 ms early it finds 12 at tt (242.5 Hz), one count from the prediction, where f_OSC at code 13 is 0.03 counts under the threshold |
 | L3 counter stop | Icarus cases at 20 kHz, stopped low and stopped high (tests/test_rtl.py) | met: code 31 in each case with no unknown output |
-| O4, L5, B1 tracking | track bench, 30 samples at ss_cold | unmet: 10 of 30 samples stall, the others lie between -10.5 % and +59.8 %. Without mismatch, codes 0 and 31 give -10.9 % and -3.7 % at tt and -5.9 % and -11.9 % at ss_cold, against 1 %; ff_hot is not recorded yet |
+| O4, L5, B1 tracking | track bench, 30 samples at ss_cold | unmet: 10 of 30 samples stall, the others lie between -10.5 % and +59.8 %. Without mismatch, codes 0 and 31 give -10.9 % and -3.7 % at tt, -5.9 % and -11.9 % at ss_cold, and -3.1 % and -4.3 % at ff_hot, against 1 % |
 | L4, B2 trim range | dac_sweep bench at every corner, rows trim_low and trim_high | met: 0.682 to 0.684 and 1.439 |
 | B5 CI time | cal bench CPU time and the signoff run's wall time, in the README | measured: 13.3 to 15.7 CPU minutes a corner against 10, signoff run 24.8 minutes on 8 cores |
 | R2-1 oscillator offset | chopper in the oscillator; benches/osc/run_osc.py with 1 mV in series with one input | +1 mV moves f by +0.27 % and -1 mV by -0.98 % at tt, so about 0.6 %/mV stays first order |
