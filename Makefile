@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/orrbq.toml
 
-.PHONY: all build netlist rtl schematics cal test sections osc-sweep early-en track-ends clean
+.PHONY: all build netlist rtl cal test sections osc-sweep early-en track-ends clean
 
 all: cal
 
@@ -20,10 +20,6 @@ rtl: build/rtl/orrbq_cal.vvp
 
 build/rtl/orrbq_cal.vvp: rtl/orrbq_cal.sv rtl/build.sh
 	bash rtl/build.sh
-
-# the schematics are generated from xschem/src and committed
-schematics:
-	python3 tools/mksch.py $(CELLS:%=xschem/src/%.cell)
 
 cal: build
 	signoff sim $(CONFIG) cal --corner tt
