@@ -3,7 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/orrbq.toml
 
-.PHONY: all build netlist rtl cal test sections osc-sweep early-en track-ends clean
+.PHONY: all build netlist rtl cal test sections osc-sweep early-en track-ends crossings supply clean
+CROSSINGS := ss_plow,ff_lowv,ff_phigh,sf_cold,fs_hot
 
 all: cal
 
@@ -39,6 +40,13 @@ early-en: build
 
 track-ends: build
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) track_ends --corner $$corner --samples 0 || exit 1; done
+
+# each block's shortest bench at the crossed corners of benches/crossings.toml
+crossings: build
+	signoff sim benches/crossings.toml dc loop dac_sweep startup track noise --corner $(CROSSINGS) --out build/crossings
+
+supply: build
+	signoff sim $(CONFIG) supply --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build
