@@ -55,5 +55,14 @@ echo "margin_p2_ut = $&m_p2"
 echo "margin_m1_ut = $&m_m1"
 echo "margin_m2_ut = $&m_m2"
 echo "vt_headroom_mv = $&vt_headroom_mv"
+
+* least window, judged over mismatch samples
+let margin_least_ut = m_dac
+foreach margin $&m_m4 $&m_m3 $&m_sink $&m_p1 $&m_p2 $&m_m1 $&m_m2
+  if $margin < margin_least_ut
+    let margin_least_ut = $margin
+  end
+end
+echo "margin_least_ut = $&margin_least_ut"
 .endc
 .end
