@@ -18,13 +18,13 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=IAMP}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=ISU}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=ISR}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=ISV}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P1 W=18 L=1 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P1 W=128 L=8 nf=16 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=X_S}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VM}
-T {I1 source, W/L 18 at 1.5 nA keeps VM 3 UT above X_S at ff_hot} 60 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=P2 W=18 L=1 nf=2 model=pfet_01v8 spiceprefix=X}
+T {I1 source, W/L 16 in 8 um fingers at 1.5 nA keeps VM 3 UT above X_S at ff_hot, L 8 for flicker noise and matching} 60 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=P2 W=128 L=8 nf=16 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l5 sig_type=std_logic lab=O_S}
 C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 720 -30 0 0 {name=l7 sig_type=std_logic lab=VM}
@@ -184,43 +184,3 @@ C {lab_pin.sym} 2080 1560 0 0 {name=l108 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2120 1530 0 0 {name=l109 sig_type=std_logic lab=ISV}
 C {lab_pin.sym} 2120 1560 0 0 {name=l110 sig_type=std_logic lab=VDDA}
 T {injects ISV into VT while VT is low} 2160 1600 0 0 0.25 0.25 {}
-T {wire load: 5f on each internal net} 0 1920 0 0 0.3 0.3 {}
-C {capa.sym} 0 2020 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 1990 0 0 {name=l111 sig_type=std_logic lab=G}
-C {lab_pin.sym} 0 2050 0 0 {name=l112 sig_type=std_logic lab=VSSA}
-C {capa.sym} 120 2020 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 120 1990 0 0 {name=l113 sig_type=std_logic lab=VMR}
-C {lab_pin.sym} 120 2050 0 0 {name=l114 sig_type=std_logic lab=VSSA}
-C {capa.sym} 240 2020 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 240 1990 0 0 {name=l115 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 240 2050 0 0 {name=l116 sig_type=std_logic lab=VSSA}
-C {capa.sym} 360 2020 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 360 1990 0 0 {name=l117 sig_type=std_logic lab=SA1}
-C {lab_pin.sym} 360 2050 0 0 {name=l118 sig_type=std_logic lab=VSSA}
-C {capa.sym} 480 2020 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 480 1990 0 0 {name=l119 sig_type=std_logic lab=AO}
-C {lab_pin.sym} 480 2050 0 0 {name=l120 sig_type=std_logic lab=VSSA}
-C {capa.sym} 600 2020 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 600 1990 0 0 {name=l121 sig_type=std_logic lab=SA2}
-C {lab_pin.sym} 600 2050 0 0 {name=l122 sig_type=std_logic lab=VSSA}
-C {capa.sym} 720 2020 0 0 {name=Cw7 m=1 value=5f}
-C {lab_pin.sym} 720 1990 0 0 {name=l123 sig_type=std_logic lab=YR}
-C {lab_pin.sym} 720 2050 0 0 {name=l124 sig_type=std_logic lab=VSSA}
-C {capa.sym} 840 2020 0 0 {name=Cw8 m=1 value=5f}
-C {lab_pin.sym} 840 1990 0 0 {name=l125 sig_type=std_logic lab=VH}
-C {lab_pin.sym} 840 2050 0 0 {name=l126 sig_type=std_logic lab=VSSA}
-C {capa.sym} 960 2020 0 0 {name=Cw9 m=1 value=5f}
-C {lab_pin.sym} 960 1990 0 0 {name=l127 sig_type=std_logic lab=SU1}
-C {lab_pin.sym} 960 2050 0 0 {name=l128 sig_type=std_logic lab=VSSA}
-C {capa.sym} 1080 2020 0 0 {name=Cw10 m=1 value=5f}
-C {lab_pin.sym} 1080 1990 0 0 {name=l129 sig_type=std_logic lab=SU2}
-C {lab_pin.sym} 1080 2050 0 0 {name=l130 sig_type=std_logic lab=VSSA}
-C {capa.sym} 1200 2020 0 0 {name=Cw11 m=1 value=5f}
-C {lab_pin.sym} 1200 1990 0 0 {name=l131 sig_type=std_logic lab=SU3}
-C {lab_pin.sym} 1200 2050 0 0 {name=l132 sig_type=std_logic lab=VSSA}
-C {capa.sym} 1320 2020 0 0 {name=Cw12 m=1 value=5f}
-C {lab_pin.sym} 1320 1990 0 0 {name=l133 sig_type=std_logic lab=SUB}
-C {lab_pin.sym} 1320 2050 0 0 {name=l134 sig_type=std_logic lab=VSSA}
-C {capa.sym} 1440 2020 0 0 {name=Cw13 m=1 value=5f}
-C {lab_pin.sym} 1440 1990 0 0 {name=l135 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1440 2050 0 0 {name=l136 sig_type=std_logic lab=VSSA}

@@ -28,4 +28,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C2 W=30 L=30 MF=14 model=cap_
 C {lab_pin.sym} 2100 -30 0 0 {name=l11 sig_type=std_logic lab=O_S}
 C {lab_pin.sym} 2100 30 0 0 {name=l12 sig_type=std_logic lab=VSSA}
 T {25 pF from output to rail} 2160 40 0 0 0.25 0.25 {}
-T {wire load: 5f on each internal net} 0 360 0 0 0.3 0.3 {}
