@@ -2,8 +2,10 @@ CELLS := orrbq_dac orrbq_branch orrbq_ssf orrbq_fvf orrbq_osc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/orrbq.toml
+DRAWN := orrbq_ssf orrbq_fvf orrbq_branch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build netlist rtl cal test sections osc-sweep early-en track-ends clean
+.PHONY: all build netlist layout rtl cal test sections osc-sweep early-en track-ends clean
 
 all: cal
 
@@ -15,6 +17,11 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $*.sch >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+layout: layout/orrbq_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orrbq_core.tcl >build/layout/magic.log 2>&1 </dev/null
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds, see build/layout/magic.log"; exit 1; }; done
 
 rtl: build/rtl/orrbq_cal.vvp
 
