@@ -5,7 +5,7 @@ CONFIG := signoff/orrbq.toml
 DRAWN := orrbq_ssf orrbq_fvf orrbq_branch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build netlist layout rtl cal test sections osc-sweep early-en track-ends clean
+.PHONY: all build netlist layout picture rtl cal test sections osc-sweep early-en track-ends clean
 
 all: cal
 
@@ -19,9 +19,12 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
 layout: layout/orrbq_core.tcl
-	@mkdir -p build/layout
+	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orrbq_core.tcl >build/layout/magic.log 2>&1 </dev/null
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds, see build/layout/magic.log"; exit 1; }; done
+
+picture: layout
+	klayout -zz -r layout/picture.py
 
 rtl: build/rtl/orrbq_cal.vvp
 

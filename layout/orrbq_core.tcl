@@ -180,6 +180,19 @@ proc place_mos {type finger_w l nf nets x} {
     return [list [expr {$gx + 40 + 400}] [expr {$oy + $by1 + 60}]]
 }
 
+# substrate tie, the only one in a cell of PMOS alone
+proc place_tap {net x} {
+    set cx [expr {$x + 200}]
+    set cy 100
+    rect psubdiff [expr {$cx - 100}] 0 [expr {$cx + 100}] 200
+    square psubdiffcont $cx $cy 17
+    square locali $cx $cy 50
+    square mcon $cx $cy 17
+    via1 $cx $cy
+    link $net $cx $cy 2
+    return [expr {$cx + 100 + 400}]
+}
+
 # one array: C1 and C2 interleaved, a ring of dummies tied to VSSA on metal5
 set risers {}
 proc place_array {caps x0 y0} {
@@ -357,7 +370,7 @@ proc build_cell {cell} {
     load $cell
 
     # device row
-    set x 0
+    set x [place_tap VSSA 0]
     set row_top 0
     foreach item [dict get $rows $cell] {
         foreach part [expand $item] {
