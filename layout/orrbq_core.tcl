@@ -64,9 +64,7 @@ drc off
 undo disable
 snap internal
 
-# internal units are 5 nm
-proc u {value} { return [expr {int(round($value * 200.0))}] }
-
+# coordinates in internal units of 5 nm
 proc rect {layer x0 y0 x1 y1} {
     box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
         [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
@@ -99,12 +97,12 @@ proc rects_of {file} {
     return $result
 }
 
+# terminal geometry is read back from the generated cell's file
 proc generate {device params} {
-    global generated outdir
+    global generated outdir current
     set key [list $device {*}$params]
     if {[dict exists $generated $key]} { return [dict get $generated $key] }
     set name [magic::gencell_makecell sky130::$device {*}$params]
-    global current
     load $name
     save $outdir/$name
     load $current
@@ -122,7 +120,7 @@ proc overlaps {a b} {
 
 # one transistor instance: terminal pads, gate bar and body tie
 set links {}
-proc link {net x y layer} { global links; lappend links [list $net $x $y $layer] }
+proc link {net x y} { global links; lappend links [list $net $x $y] }
 
 proc place_mos {type finger_w l nf nets x} {
     set params [sky130::sky130_fd_pr__${type}_01v8_defaults]
@@ -157,7 +155,7 @@ proc place_mos {type finger_w l nf nets x} {
         set cx [expr {$ox + ($cx0 + $cx1) / 2}]
         set cy [expr {$oy + $cy1 + 12 - 40}]
         via1 $cx $cy
-        link [expr {$index % 2 ? $drain : $source}] $cx $cy 2
+        link [expr {$index % 2 ? $drain : $source}] $cx $cy
         incr index
     }
 
@@ -168,14 +166,14 @@ proc place_mos {type finger_w l nf nets x} {
     set gx [expr {$ox + $bx1 + 120}]
     rect metal1 $gx0 $gy0 $gx $gy1
     via1 $gx [expr {($gy0 + $gy1) / 2}]
-    link $gate $gx [expr {($gy0 + $gy1) / 2}] 2
+    link $gate $gx [expr {($gy0 + $gy1) / 2}]
 
     set tx [expr {$ox + $bx0}]
     set ty [expr {$oy + $by0 + 100}]
     square mcon $tx $ty 17
     via1 $tx $ty
     rect metal2 [expr {$tx - 110}] [expr {$ty - 40}] $tx [expr {$ty + 40}]
-    link $body [expr {$tx - 80}] $ty 2
+    link $body [expr {$tx - 80}] $ty
 
     return [list [expr {$gx + 40 + 400}] [expr {$oy + $by1 + 60}]]
 }
@@ -189,7 +187,7 @@ proc place_tap {net x} {
     square locali $cx $cy 50
     square mcon $cx $cy 17
     via1 $cx $cy
-    link $net $cx $cy 2
+    link $net $cx $cy
     return [expr {$cx + 100 + 400}]
 }
 
@@ -337,6 +335,7 @@ proc expand {item} {
     }
     lassign $item pattern a b
     set halves {}
+    set whole {}
     foreach name [list $a $b] {
         lassign [dict get $sizes $name] type w l nf nets
         if {$nf % 2 == 0} {
@@ -354,7 +353,7 @@ proc expand {item} {
 }
 
 proc build_cell {cell} {
-    global devices capacitors rows ports sizes links risers outdir
+    global devices capacitors rows ports sizes links risers outdir current
     set sizes [dict create]
     foreach {owner name type w l nf nets} $devices {
         if {$owner eq $cell} { dict set sizes $name [list $type $w $l $nf $nets] }
@@ -365,7 +364,6 @@ proc build_cell {cell} {
     }
     set links {}
     set risers {}
-    global current
     set current $cell
     load $cell
 
@@ -398,7 +396,7 @@ proc build_cell {cell} {
 
     set span [dict create]
     foreach entry $links {
-        lassign $entry net lx ly layer
+        lassign $entry net lx ly
         set ty [dict get $track $net]
         rect metal2 [expr {$lx - 30}] $ly [expr {$lx + 30}] $ty
         via2 $lx $ty
@@ -431,6 +429,7 @@ proc build_cell {cell} {
     save $outdir/$cell
 }
 
+# cells to draw, all by default
 set only [expr {[info exists env(ORRBQ_CELLS)] ? $env(ORRBQ_CELLS) : "orrbq_ssf orrbq_fvf orrbq_branch"}]
 foreach cell $only { build_cell $cell }
 quit -noprompt

@@ -62,12 +62,15 @@ Other tools are used where the machine has them: ngspice 45 with d_cosim, Icarus
 | `make osc-sweep` | f_OSC at every code at tt and the code that the search should find |
 | `make early-en` | calibration at tt with EN raised 20 ms before reset release |
 | `make track-ends` | tracking at codes 0 and 31 at the three corners, without mismatch |
+| `make layout` | draws orrbq_ssf, orrbq_fvf and orrbq_branch in Magic into `build/layout` |
+| `make picture` | the drawn cells rendered into `doc/layout.png` |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, the sources of the leaf cells |
+| `layout/` | Magic script that draws the core's three cells, and the picture script (`doc/layout.md`) |
 | `spice/` | upper levels: `orrbq_core`, `orrbq_analog`, `orrbq`, and the d_cosim wrapper of the logic |
 | `rtl/` | calibration logic |
 | `benches/` | ngspice decks and the command benches in Python |
