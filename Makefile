@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: cal
 
-build: netlist rtl
+build: netlist rtl layout
 
 netlist: $(NETLISTS)
 
