@@ -2,13 +2,15 @@ CELLS := orrbq_dac orrbq_branch orrbq_ssf orrbq_fvf orrbq_osc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/orrbq.toml
+DRAWN := orrbq_ssf orrbq_fvf orrbq_branch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build netlist rtl cal test sections osc-sweep early-en track-ends crossings supply clean
+.PHONY: all build netlist layout picture rtl cal test sections osc-sweep early-en track-ends crossings supply clean
 CROSSINGS := ss_plow,ff_lowv,ff_phigh,sf_cold,fs_hot
 
 all: cal
 
-build: netlist rtl
+build: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -16,6 +18,14 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $*.sch >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+layout: layout/orrbq_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orrbq_core.tcl >build/layout/magic.log 2>&1 </dev/null
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds, see build/layout/magic.log"; exit 1; }; done
+
+picture: layout
+	klayout -zz -r layout/picture.py
 
 rtl: build/rtl/orrbq_cal.vvp
 
