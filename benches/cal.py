@@ -9,10 +9,13 @@ CLOCK_HZ = 32768.0
 RUN_AFTER_DONE = 13e-3
 POWER_WINDOW = 4e-3
 
-# nodes within 10 mV and follower currents within 5 % of their final values
+# nodes within 10 mV, and follower currents within 5 % read from their gates and sources as the
+# startup bench does, since an extracted netlist has no device names
 CORE = "xip.xanalog.xcore"
-SETTLED = [f"v({CORE}.vm)", f"v({CORE}.o_s)", "v(vout)",
-           f"@m.{CORE}.xssf.xm1.msky130_fd_pr__nfet_01v8[id]", f"@m.{CORE}.xfvf.xm3.msky130_fd_pr__pfet_01v8[id]"]
+NODES = [f"v({CORE}.vm)", f"v({CORE}.o_s)", "v(vout)"]
+SAVED = NODES + ["v(vin)"]
+BOLTZMANN_OVER_Q = 8.617333e-5
+
 
 BENCH = """
 vdda vdda 0 pwl(0 0 10u {vdd})
@@ -37,9 +40,9 @@ def transient(setting, stop, release):
     body = BENCH % {"half": f"{period / 2 - 10e-9:.9g}", "period": f"{period:.9g}",
                     "release": f"{release:.9g}", "edge": f"{release + 10e-9:.9g}"} + common.OSCILLATOR_OPTIONS + "\n"
     control = "\n".join([
-        "save v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda) " + " ".join(SETTLED),
+        "save v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda) " + " ".join(SAVED),
         f"tran 1u {stop} 0 {common.OSCILLATOR_STEP} uic",
-        "write cal.raw v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda) " + " ".join(SETTLED)])
+        "write cal.raw v(done) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdda) " + " ".join(SAVED)])
     includes = ("orrbq_core.spice", "orrbq_analog.spice", "orrbq_logic.spice", "orrbq.spice")
     common.run(setting, "cal", common.deck(setting, "cal", body, control, includes))
     return common.plots(setting, "cal.raw")[0]
@@ -56,15 +59,18 @@ def rising(time, wave, level):
     return time[index - 1] + fraction * (time[index] - time[index - 1])
 
 
-def settled_after(time, plot, start):
-    late = start
-    for name in SETTLED:
-        # ngspice writes a saved device current as i(@m...[id])
-        wave = np.real(plot[f"i({name})" if name.startswith("@") else name])
-        band = 0.05 * abs(wave[-1]) if "[id]" in name else 0.010
-        outside = np.flatnonzero(np.abs(wave - wave[-1]) > band)
-        if outside.size:
-            late = max(late, time[outside[-1]])
+def last_outside(time, wave, band):
+    outside = np.flatnonzero(np.abs(wave - wave[-1]) > band)
+    return time[outside[-1]] if outside.size else time[0]
+
+
+def settled_after(time, plot, start, temp):
+    wave = {name: np.real(plot[name]) for name in SAVED}
+    band = BOLTZMANN_OVER_Q * (temp + 273.15) * np.log(1.05)
+    follower_m1 = np.abs(wave["v(vin)"] - wave["v(vin)"][-1]) + np.abs(wave[NODES[1]] - wave[NODES[1]][-1])
+    follower_m3 = wave["v(vout)"] - wave[NODES[1]]
+    late = max([start] + [last_outside(time, wave[name], 0.010) for name in NODES]
+               + [last_outside(time, follower_m1, band), last_outside(time, follower_m3, band)])
     return late - start
 
 
@@ -91,7 +97,7 @@ def bench(setting, reset_at=10e-6):
     current = -np.real(plot["i(vdda)"])
     average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
-    handover = settled_after(time, plot, done)
+    handover = settled_after(time, plot, done, setting.temp)
     if time[-1] - done - handover < POWER_WINDOW:
         raise common.BenchError(f"the branch had not settled {(time[-1] - done) * 1e3:.1f} ms after DONE")
 

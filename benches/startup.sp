@@ -44,12 +44,19 @@ xb vdda_b 0 vin_b vout_b vcm_b iref_b en_b osc_en_b kick_b c0_b c1_b c2_b c3_b c
 cloadb vout_b 0 2p
 coscb osc_b 0 20f
 
-.save v(xa.xcore.vm) v(xa.xcore.o_s) v(vout_a) @m.xa.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id] v(xb.xcore.vm) v(xb.xcore.o_s) v(vout_b) @m.xb.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xb.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id]
+* a follower's current is read from its gate and source, since an extracted netlist has no device names.
+* In weak inversion a 5 % current step moves the source by UT ln 1.05 (M1, body at VSSA) or the
+* source-gate voltage by n UT ln 1.05 (M3, body at its source), and by less in moderate inversion,
+* so UT ln 1.05 bounds both from the safe side
+bband band 0 v=8.617333e-5*(temper+273.15)*ln(1.05)
+
+.save v(band) v(vin_a) v(xa.xcore.vm) v(xa.xcore.o_s) v(vout_a) v(vin_b) v(xb.xcore.vm) v(xb.xcore.o_s) v(vout_b)
 
 .control
 set num_threads=1
 tran 5u 25m uic
 let last = length(time) - 1
+let band = v(band)[last]
 
 * copy a
 let late_a = 0
@@ -59,9 +66,9 @@ let bad = abs(v(xa.xcore.o_s) - v(xa.xcore.o_s)[last]) gt 0.01
 let late_a = max(late_a, vecmax(bad * time))
 let bad = abs(v(vout_a) - v(vout_a)[last]) gt 0.01
 let late_a = max(late_a, vecmax(bad * time))
-let bad = abs(@m.xa.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] - @m.xa.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id][last]) gt 0.05 * abs(@m.xa.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id][last])
+let bad = abs(v(vin_a) - v(vin_a)[last]) + abs(v(xa.xcore.o_s) - v(xa.xcore.o_s)[last]) gt band
 let late_a = max(late_a, vecmax(bad * time))
-let bad = abs(@m.xa.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id] - @m.xa.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id][last]) gt 0.05 * abs(@m.xa.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id][last])
+let bad = abs(v(vout_a) - v(xa.xcore.o_s) - v(vout_a)[last] + v(xa.xcore.o_s)[last]) gt band
 let late_a = max(late_a, vecmax(bad * time))
 let settle_a_ms = 1000 * (late_a - 10e-6)
 
@@ -73,12 +80,11 @@ let bad = abs(v(xb.xcore.o_s) - v(xb.xcore.o_s)[last]) gt 0.01
 let late_b = max(late_b, vecmax(bad * time))
 let bad = abs(v(vout_b) - v(vout_b)[last]) gt 0.01
 let late_b = max(late_b, vecmax(bad * time))
-let bad = abs(@m.xb.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id] - @m.xb.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id][last]) gt 0.05 * abs(@m.xb.xcore.xssf.xm1.msky130_fd_pr__nfet_01v8[id][last])
+let bad = abs(v(vin_b) - v(vin_b)[last]) + abs(v(xb.xcore.o_s) - v(xb.xcore.o_s)[last]) gt band
 let late_b = max(late_b, vecmax(bad * time))
-let bad = abs(@m.xb.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id] - @m.xb.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id][last]) gt 0.05 * abs(@m.xb.xcore.xfvf.xm3.msky130_fd_pr__pfet_01v8[id][last])
+let bad = abs(v(vout_b) - v(xb.xcore.o_s) - v(vout_b)[last] + v(xb.xcore.o_s)[last]) gt band
 let late_b = max(late_b, vecmax(bad * time))
 let settle_b_ms = 1000 * (late_b - 5e-3)
-
 
 let t_settle_ms = max(settle_a_ms, settle_b_ms)
 echo "settle_fast_ms = $&settle_a_ms"
