@@ -2,6 +2,7 @@ CELLS := orrbq_dac orrbq_branch orrbq_ssf orrbq_fvf orrbq_osc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/orrbq.toml
+CORE_CONFIG := signoff/orrbq_core.toml
 DRAWN := orrbq_ssf orrbq_fvf orrbq_branch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -35,9 +36,10 @@ build/rtl/orrbq_cal.vvp: rtl/orrbq_cal.sv rtl/build.sh
 cal: build
 	signoff sim $(CONFIG) cal --corner tt
 
+# every configuration runs even when an earlier one fails
 test: build
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIG) $(CORE_CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 sections: build
 	signoff sim $(CONFIG) sections --corner tt
