@@ -4,15 +4,15 @@ orrbq sections: SSF and FVF biquads alone at code 13 currents, against the formu
 vdda vdda 0 {vdd}
 
 * ssf alone
-vins ins 0 dc 0.64 ac 1
-i1 vdda x_s 1.59n
-i2 vdda o_s 1.59n
+vins ins 0 dc 0.81 ac 1
+i1 vdda x_s 2.29n
+i2 vdda o_s 2.29n
 xssf ins x_s o_s 0 orrbq_ssf
 
 * fvf alone, driven at the SSF output level
 vinf inf 0 dc 0.25 ac 1
-vvt vt 0 1.32
-isink x_f 0 3.19n
+vvt vt 0 1.37
+isink x_f 0 4.58n
 xfvf vt inf vout x_f 0 orrbq_fvf
 cload vout 0 2p
 
@@ -25,10 +25,10 @@ let gm2 = @m.xssf.xm2.msky130_fd_pr__nfet_01v8[gm]
 let gm3 = @m.xfvf.xm3.msky130_fd_pr__pfet_01v8[gm]
 let gm4 = @m.xfvf.xm4.msky130_fd_pr__pfet_01v8[gm]
 let nbody = 1 + gmb1 / gm1
-let cs1 = 33 * 2.0e-15 * 900
-let cs2 = 14 * 2.0e-15 * 900
-let cf1 = 14 * 2.0e-15 * 900
-let cf2 = 41 * 2.0e-15 * 900 + 2e-12
+let cs1 = 22 * 2.0e-15 * 900
+let cs2 = 35 * 2.0e-15 * 900
+let cf1 = 34 * 2.0e-15 * 900
+let cf2 = 36 * 2.0e-15 * 900 + 2e-12
 let f0_ssf_formula = sqrt(nbody * gm1 * gm2 / (cs1 * cs2)) / (2 * pi)
 let q_ssf_formula = sqrt(nbody * gm1 * cs2 / (gm2 * cs1))
 let f0_fvf_formula = sqrt(gm3 * gm4 / (cf1 * cf2)) / (2 * pi)

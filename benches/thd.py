@@ -14,8 +14,11 @@ def bench(setting):
     control = f"tran 20u {stop} 0 20u\nwrite thd.raw v(vout)"
     common.run(setting, "thd", common.deck(setting, "thd", filter.bench_body(code, signal), control))
     plot = common.plots(setting, "thd.raw")[0]
+    t, v = plot.scale, plot["v(vout)"]
     common.report({"code": code, "fc_hz": fc,
-                   "thd_db": thd.thd_db(plot.scale, plot["v(vout)"], FREQUENCY, periods=PERIODS)})
+                   "thd_db": thd.thd_db(t, v, FREQUENCY, periods=PERIODS),
+                   "hd2_db": thd.harmonic_db(t, v, FREQUENCY, 2, periods=PERIODS),
+                   "hd3_db": thd.harmonic_db(t, v, FREQUENCY, 3, periods=PERIODS)})
 
 
 if __name__ == "__main__":

@@ -45,13 +45,26 @@ def _amplitudes(t, v, f0, periods, count):
     return np.abs(spectrum[bins])
 
 
-def thd_db(t, v, f0, periods=8, harmonics=9):
-    amplitudes = _amplitudes(t, v, f0, periods, harmonics + 1)
+def _relative(t, v, f0, periods, count):
+    amplitudes = _amplitudes(t, v, f0, periods, count)
     fundamental = amplitudes[0]
     if fundamental < MIN_FUNDAMENTAL_V:
         raise MeasureError(f"fundamental of {fundamental:.3g} V at {f0:g} Hz is below "
                            f"{MIN_FUNDAMENTAL_V:g} V")
+    return amplitudes[1:] / fundamental
 
+
+def _db(ratio):
     # floor at -300 dB so an ideal tone still returns a finite number
-    ratio = np.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental
     return float(20.0 * np.log10(max(ratio, 1e-15)))
+
+
+def thd_db(t, v, f0, periods=8, harmonics=9):
+    return _db(np.sqrt(np.sum(_relative(t, v, f0, periods, harmonics + 1) ** 2)))
+
+
+def harmonic_db(t, v, f0, order, periods=8):
+    """Level of harmonic `order` (2 for HD2) against the fundamental."""
+    if int(order) != order or order < 2:
+        raise MeasureError(f"harmonic order must be an integer of at least 2, got {order}")
+    return _db(_relative(t, v, f0, periods, int(order))[-1])

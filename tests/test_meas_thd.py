@@ -54,3 +54,35 @@ def test_no_fundamental():
     t, v = tone(0.005, 0.003, amplitude=5e-7)
     with pytest.raises(MeasureError, match="fundamental"):
         thd.thd_db(t, v, F0)
+
+
+def test_harmonics_apart():
+    # unequal harmonics in both orders, so a swapped index or a factor of 2 shows
+    t, v = tone(0.004, 0.0125)
+    assert thd.harmonic_db(t, v, F0, 2) == pytest.approx(20 * math.log10(0.004), abs=0.2)
+    assert thd.harmonic_db(t, v, F0, 3) == pytest.approx(20 * math.log10(0.0125), abs=0.2)
+
+    t, v = tone(0.0125, 0.004)
+    assert thd.harmonic_db(t, v, F0, 2) == pytest.approx(-38.06, abs=0.2)
+    assert thd.harmonic_db(t, v, F0, 3) == pytest.approx(-47.96, abs=0.2)
+
+
+def test_harmonic_order():
+    t, v = tone(0.005, 0.003)
+    with pytest.raises(MeasureError, match="order"):
+        thd.harmonic_db(t, v, F0, 1)
+
+
+def test_garbled_record():
+    t, v = tone(0.005, 0.003)
+    v[len(v) // 2] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        thd.harmonic_db(t, v, F0, 2)
+
+    t, v = tone(0.005, 0.003)
+    t[100], t[101] = t[101], t[100]
+    with pytest.raises(MeasureError, match="sorted"):
+        thd.harmonic_db(t, v, F0, 3)
+
+    with pytest.raises(MeasureError, match="points"):
+        thd.harmonic_db(t, v[:-5], F0, 2)

@@ -18,31 +18,31 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=IAMP}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=ISU}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=ISR}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=ISV}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P1 W=18 L=1 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P1 W=128 L=8 nf=16 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=X_S}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VM}
-T {I1 source, W/L 18 at 1.5 nA keeps VM 3 UT above X_S at ff_hot} 60 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=P2 W=18 L=1 nf=2 model=pfet_01v8 spiceprefix=X}
+T {I1 source, 1024 um2 so the I1:I2 split stays under 0.25 % of cutoff (1 sigma), common-centroid with P2} 60 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=P2 W=128 L=8 nf=16 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l5 sig_type=std_logic lab=O_S}
 C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 720 -30 0 0 {name=l7 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=VM}
 T {I2 source, matched to P1} 760 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MS W=6 L=8 nf=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MS W=8 L=8 nf=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l9 sig_type=std_logic lab=X_F}
 C {lab_pin.sym} 1380 0 0 0 {name=l10 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1420 30 0 0 {name=l11 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 sig_type=std_logic lab=VSSA}
-T {sink, six 1 um fingers of MD} 1460 40 0 0 0.25 0.25 {}
+T {sink, eight 1 um fingers of MD} 1460 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MD W=1 L=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2120 30 0 0 {name=l15 sig_type=std_logic lab=VMR}
 C {lab_pin.sym} 2120 0 0 0 {name=l16 sig_type=std_logic lab=VSSA}
 T {amplifier output diode, sets the sink gate} 2160 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=PV W=6.7 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=PV W=32 L=8 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l17 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 230 0 0 {name=l19 sig_type=std_logic lab=VMR}
@@ -108,22 +108,22 @@ C {lab_pin.sym} 1380 780 0 0 {name=l58 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1420 750 0 0 {name=l59 sig_type=std_logic lab=YR}
 C {lab_pin.sym} 1420 780 0 0 {name=l60 sig_type=std_logic lab=YR}
 T {far denser than the pair, sets the sink VDS at 3 to 4 UT} 1460 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 780 0 0 {name=CT W=30 L=30 MF=11 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 780 0 0 {name=CT W=30 L=30 MF=22 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2100 750 0 0 {name=l61 sig_type=std_logic lab=VT}
 C {lab_pin.sym} 2100 810 0 0 {name=l62 sig_type=std_logic lab=VSSA}
-T {20 pF, ten times the output load} 2160 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MC1 W=8 L=6 nf=1 model=nfet_01v8 spiceprefix=X}
+T {40 pF. The sink's current noise charges VT, and VT reaches VOUT through the FVF, so this capacitor sets most of the amplifier's share of the input noise} 2160 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MC1 W=0.5 L=20 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l63 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} -20 1040 0 0 {name=l64 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 20 1070 0 0 {name=l65 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 20 1040 0 0 {name=l66 sig_type=std_logic lab=VSSA}
-T {copy of the follower at its density, 48 um2 for flicker noise} 60 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1040 0 0 {name=MC2 W=48 L=1 nf=4 model=nfet_01v8 spiceprefix=X}
+T {copy of the follower M1 at its density, same size at 2.1 nA} 60 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1040 0 0 {name=MC2 W=36 L=1 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1010 0 0 {name=l67 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 680 1040 0 0 {name=l68 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 720 1070 0 0 {name=l69 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 720 1040 0 0 {name=l70 sig_type=std_logic lab=VSSA}
-T {about half the shunt VGS} 760 1080 0 0 0.25 0.25 {}
+T {about half the shunt VGS, W 36 lifts O_S for M2's window at ff_hot} 760 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1040 0 0 {name=MSN1 W=1 L=19 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1010 0 0 {name=l71 sig_type=std_logic lab=SU1}
 C {lab_pin.sym} 1380 1040 0 0 {name=l72 sig_type=std_logic lab=X_S}

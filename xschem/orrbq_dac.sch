@@ -36,18 +36,18 @@ C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=KICK}
 C {lab_pin.sym} 720 30 0 0 {name=l7 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=VSSA}
 T {kick, pulls the gate line below its level, the diode then settles it from below} 760 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=PREF W=54 L=12 nf=27 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=PREF W=34 L=12 nf=17 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=l9 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1380 0 0 0 {name=l10 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1420 -30 0 0 {name=l11 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 sig_type=std_logic lab=VDDA}
-T {diode, 27 units of W 2 L 12 for 2 nA. Every mirror device uses 2 um fingers so all share one model bin} 1460 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=PFX W=56 L=12 nf=28 model=pfet_01v8 spiceprefix=X}
+T {diode, 17 units of W 2 L 12 for 2 nA, so 37 units give 4.35 nA. Every mirror device uses 2 um fingers so all share one model bin} 1460 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=PFX W=48 L=12 nf=24 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l13 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 2120 -30 0 0 {name=l15 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2120 0 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-T {fixed leg, 28 units} 2160 40 0 0 0.25 0.25 {}
+T {fixed leg, 24 units, spans 0.65 to 1.49 of code 13 because the cutoff follows I^0.8} 2160 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=PB0 W=2 L=12 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l17 sig_type=std_logic lab=LEG0}
 C {lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=IREF}
@@ -192,25 +192,25 @@ C {lab_pin.sym} 2080 1560 0 0 {name=l110 sig_type=std_logic lab=OSC_EN}
 C {lab_pin.sym} 2120 1530 0 0 {name=l111 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2120 1560 0 0 {name=l112 sig_type=std_logic lab=VDDA}
 T {inverter} 2160 1600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=PRP W=20 L=12 nf=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=PRP W=18 L=12 nf=9 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 0 {name=l113 sig_type=std_logic lab=IREP}
 C {lab_pin.sym} -20 1820 0 0 {name=l114 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 1790 0 0 {name=l115 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 1820 0 0 {name=l116 sig_type=std_logic lab=VDDA}
-T {replica bias, 10 units, 0.73 nA} 60 1860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1820 0 0 {name=PAM W=28 L=12 nf=14 model=pfet_01v8 spiceprefix=X}
+T {replica bias, 9 units, 1.06 nA} 60 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1820 0 0 {name=PAM W=18 L=12 nf=9 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1850 0 0 {name=l117 sig_type=std_logic lab=IAMP}
 C {lab_pin.sym} 680 1820 0 0 {name=l118 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 720 1790 0 0 {name=l119 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 1820 0 0 {name=l120 sig_type=std_logic lab=VDDA}
-T {amplifier tail, 14 units, 1 nA} 760 1860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1820 0 0 {name=PVC W=56 L=12 nf=28 model=pfet_01v8 spiceprefix=X}
+T {amplifier tail, 9 units, 1.06 nA} 760 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1820 0 0 {name=PVC W=36 L=12 nf=18 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1850 0 0 {name=l121 sig_type=std_logic lab=IVCM}
 C {lab_pin.sym} 1380 1820 0 0 {name=l122 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1420 1790 0 0 {name=l123 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1420 1820 0 0 {name=l124 sig_type=std_logic lab=VDDA}
-T {VCM generator, 28 units, 2 nA, its noise reaches the input directly} 1460 1860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1820 0 0 {name=POB W=68 L=1.5 nf=4 model=pfet_01v8 spiceprefix=X}
+T {VCM generator, 18 units, 2.1 nA, near the follower's own current, its noise reaches the input directly} 1460 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1820 0 0 {name=POB W=43 L=1.5 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1850 0 0 {name=l125 sig_type=std_logic lab=OBL}
 C {lab_pin.sym} 2080 1820 0 0 {name=l126 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 2120 1790 0 0 {name=l127 sig_type=std_logic lab=VDDA}
@@ -228,12 +228,12 @@ C {lab_pin.sym} 680 2080 0 0 {name=l134 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 720 2050 0 0 {name=l135 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 2080 0 0 {name=l136 sig_type=std_logic lab=VDDA}
 T {start-up injection into VM, about 12 nA} 760 2120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2080 0 0 {name=PSR W=16 L=12 nf=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2080 0 0 {name=PSR W=14 L=12 nf=7 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2110 0 0 {name=l137 sig_type=std_logic lab=ISR}
 C {lab_pin.sym} 1380 2080 0 0 {name=l138 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1420 2050 0 0 {name=l139 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1420 2080 0 0 {name=l140 sig_type=std_logic lab=VDDA}
-T {start-up comparator reference, 8 units, 0.58 nA} 1460 2120 0 0 0.25 0.25 {}
+T {start-up comparator reference, 7 units, 0.82 nA} 1460 2120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 2080 0 0 {name=PSV W=6 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 2110 0 0 {name=l141 sig_type=std_logic lab=ISV}
 C {lab_pin.sym} 2080 2080 0 0 {name=l142 sig_type=std_logic lab=IREF}
