@@ -26,9 +26,9 @@ let gm3 = @m.xfvf.xm3.msky130_fd_pr__pfet_01v8[gm]
 let gm4 = @m.xfvf.xm4.msky130_fd_pr__pfet_01v8[gm]
 let nbody = 1 + gmb1 / gm1
 let cs1 = 22 * 2.0e-15 * 900
-let cs2 = 35 * 2.0e-15 * 900
-let cf1 = 34 * 2.0e-15 * 900
-let cf2 = 36 * 2.0e-15 * 900 + 2e-12
+let cs2 = 38 * 2.0e-15 * 900
+let cf1 = 36 * 2.0e-15 * 900
+let cf2 = 37 * 2.0e-15 * 900 + 2e-12
 let f0_ssf_formula = sqrt(nbody * gm1 * gm2 / (cs1 * cs2)) / (2 * pi)
 let q_ssf_formula = sqrt(nbody * gm1 * cs2 / (gm2 * cs1))
 let f0_fvf_formula = sqrt(gm3 * gm4 / (cf1 * cf2)) / (2 * pi)

@@ -129,7 +129,7 @@ C {lab_pin.sym} 1420 1010 0 0 {name=l71 sig_type=std_logic lab=SU1}
 C {lab_pin.sym} 1380 1040 0 0 {name=l72 sig_type=std_logic lab=X_S}
 C {lab_pin.sym} 1420 1070 0 0 {name=l73 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1420 1040 0 0 {name=l74 sig_type=std_logic lab=VSSA}
-T {senses M2 at a quarter of its density, 0.8 nA when settled against 0.58 nA from ISR} 1460 1080 0 0 0.25 0.25 {}
+T {senses M2 at a quarter of its density, 1.1 nA at code 13 when settled against 0.35 nA from ISR} 1460 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1040 0 0 {name=MSN2 W=1 L=19 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1010 0 0 {name=l75 sig_type=std_logic lab=SU2}
 C {lab_pin.sym} 2080 1040 0 0 {name=l76 sig_type=std_logic lab=X_S}

@@ -228,12 +228,12 @@ C {lab_pin.sym} 680 2080 0 0 {name=l134 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 720 2050 0 0 {name=l135 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 2080 0 0 {name=l136 sig_type=std_logic lab=VDDA}
 T {start-up injection into VM, about 12 nA} 760 2120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2080 0 0 {name=PSR W=14 L=12 nf=7 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2080 0 0 {name=PSR W=6 L=12 nf=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2110 0 0 {name=l137 sig_type=std_logic lab=ISR}
 C {lab_pin.sym} 1380 2080 0 0 {name=l138 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1420 2050 0 0 {name=l139 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1420 2080 0 0 {name=l140 sig_type=std_logic lab=VDDA}
-T {start-up comparator reference, 7 units, 0.82 nA} 1460 2120 0 0 0.25 0.25 {}
+T {start-up comparator reference, 3 units, 0.35 nA. X_S swings by 16 mV at full signal, and a higher reference turns the X_S injector on at the signal troughs at low codes, which raised HD3 by 6 dB} 1460 2120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 2080 0 0 {name=PSV W=6 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 2110 0 0 {name=l141 sig_type=std_logic lab=ISV}
 C {lab_pin.sym} 2080 2080 0 0 {name=l142 sig_type=std_logic lab=IREF}

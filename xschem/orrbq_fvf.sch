@@ -21,12 +21,12 @@ C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=X_F}
 C {lab_pin.sym} 720 -30 0 0 {name=l7 sig_type=std_logic lab=VT}
 C {lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=VT}
 T {shunt W/L 1000 in its own well, its VSG is the FVF window and most of the stack} 760 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C1 W=30 L=30 MF=34 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C1 W=30 L=30 MF=36 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l9 sig_type=std_logic lab=X_F}
 C {lab_pin.sym} 1400 30 0 0 {name=l10 sig_type=std_logic lab=O_F}
-T {25 pF from X to output} 1460 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C2 W=30 L=30 MF=36 model=cap_mim_m3_1 spiceprefix=X}
+T {65 pF from X to output, Q near 0.8 for the HD2 balance with the SSF} 1460 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C2 W=30 L=30 MF=37 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l11 sig_type=std_logic lab=O_F}
 C {lab_pin.sym} 2100 30 0 0 {name=l12 sig_type=std_logic lab=VT}
-T {75 pF to VT, so the shunt signal current closes locally} 2160 40 0 0 0.25 0.25 {}
+T {67 pF to VT, so the shunt signal current closes locally} 2160 40 0 0 0.25 0.25 {}
 T {wire load: 5f on each internal net} 0 360 0 0 0.3 0.3 {}

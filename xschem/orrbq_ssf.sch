@@ -23,9 +23,9 @@ T {shunt W/L 0.053, VGS holds the window at ff_hot, 19 um2 for flicker noise} 76
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C1 W=30 L=30 MF=22 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l9 sig_type=std_logic lab=X_S}
 C {lab_pin.sym} 1400 30 0 0 {name=l10 sig_type=std_logic lab=O_S}
-T {60 pF from X to output, sets Q with C2} 1460 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C2 W=30 L=30 MF=35 model=cap_mim_m3_1 spiceprefix=X}
+T {40 pF from X to output, Q near 1.0 so the NMOS and PMOS HD2 cancel} 1460 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C2 W=30 L=30 MF=38 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l11 sig_type=std_logic lab=O_S}
 C {lab_pin.sym} 2100 30 0 0 {name=l12 sig_type=std_logic lab=VSSA}
-T {25 pF from output to rail} 2160 40 0 0 0.25 0.25 {}
+T {68 pF from output to rail, code 13 lands near 250 Hz at tt} 2160 40 0 0 0.25 0.25 {}
 T {wire load: 5f on each internal net} 0 360 0 0 0.3 0.3 {}
