@@ -34,5 +34,11 @@ meas ac fc_hz when drop=-3.0103 fall=1
 let atten_1k_db = g10 - g1k
 echo "fc_hz = $&fc_hz"
 echo "atten_1k_db = $&atten_1k_db"
+
+* the split sets the SSF follower's current, which the oscillator never sees
+let i_branch_na = 1e9 * @m.xip.xcore.xbranch.xms.msky130_fd_pr__nfet_01v8[id]
+let split_pct = 100 * (@m.xip.xcore.xbranch.xp1.msky130_fd_pr__pfet_01v8[id] / @m.xip.xcore.xbranch.xp2.msky130_fd_pr__pfet_01v8[id] - 1)
+echo "i_branch_na = $&i_branch_na"
+echo "split_pct = $&split_pct"
 .endc
 .end
