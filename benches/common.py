@@ -46,9 +46,9 @@ def code_sources(code):
     return "\n".join(f"vc{bit} code{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(code_bits(code)))
 
 
-# the oscillator's comparator needs small steps and a tight truncation error, or it double-switches
+# a longer step moves the switching instants and with them f_osc by several percent
 OSCILLATOR_OPTIONS = ".option method=gear trtol=1 reltol=3e-3"
-OSCILLATOR_STEP = "200n"
+OSCILLATOR_STEP = "50n"
 
 
 def deck(setting, title, body, control, includes=("orrbq_core.spice", "orrbq_analog.spice")):

@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import cal, common, track
+from . import common, track
 from orrbq_meas import code as calibration
 
 DWELL = 0.6e-3
@@ -28,9 +28,7 @@ def bench(setting):
     common.run(setting, "sweep", common.deck(setting, "osc_sweep", body, control))
     plot = common.plots(setting, "sweep.raw")[0]
     time, wave = plot.scale, np.real(plot["v(osc)"])
-    level = setting.vdd / 2
-    crossings = np.flatnonzero((wave[1:] > level) & (wave[:-1] <= level)) + 1
-    edges = np.array([cal.rising(time[i - 1:i + 1], wave[i - 1:i + 1], level) for i in crossings])
+    edges = track.edges(time, wave, setting.vdd / 2)
     frequency = []
     for code in range(32):
         begin = START + code * DWELL + SKIP

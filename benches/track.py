@@ -27,10 +27,15 @@ cosc osc 0 20f
 """
 
 
+def edges(time, wave, level):
+    crossings = np.flatnonzero((wave[1:] > level) & (wave[:-1] <= level)) + 1
+    return np.array([cal.rising(time[index - 1:index + 1], wave[index - 1:index + 1], level)
+                     for index in crossings])
+
+
 def frequency(time, wave, level, start):
-    rises = [cal.rising(time[index - 1:index + 1], wave[index - 1:index + 1], level)
-             for index in np.flatnonzero((wave[1:] > level) & (wave[:-1] <= level)) + 1]
-    rises = [edge for edge in rises if edge >= start]
+    rises = edges(time, wave, level)
+    rises = rises[rises >= start]
     if len(rises) < 20:
         raise common.BenchError(f"only {len(rises)} oscillator edges after {start * 1e3:.2f} ms")
     return (len(rises) - 1) / (rises[-1] - rises[0])

@@ -27,6 +27,13 @@ def test_frequency_of_a_square_wave():
     assert track.frequency(time, wave, 0.9, 0.5e-3) == pytest.approx(32e3, rel=2e-3)
 
 
+def test_edges_are_the_interpolated_rising_crossings():
+    time = np.arange(5.0)
+    wave = np.array([0.0, 1.8, 0.0, 0.0, 1.8])
+    assert track.edges(time, wave, 0.9) == pytest.approx([0.5, 3.5])
+    assert track.edges(time, np.zeros(5), 0.9).size == 0
+
+
 def test_a_stalled_oscillator_is_an_error():
     time = np.linspace(0, 2e-3, 1000)
     with pytest.raises(common.BenchError, match="only 0 oscillator edges"):
