@@ -24,25 +24,25 @@ C {lab_pin.sym} 720 -30 0 0 {name=l7 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=VDDA}
 T {enable inverter} 760 40 0 0 0.25 0.25 {}
 T {bias} 1400 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MB W=0.5 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MB W=2 L=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l9 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1380 0 0 0 {name=l10 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1420 30 0 0 {name=l11 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 sig_type=std_logic lab=VSSA}
-T {IBIAS diode, 20 nA from the DAC} 1460 40 0 0 0.25 0.25 {}
+T {IBIAS diode, 20 nA from the DAC. Long, so the ladder current and with it V_D match to a few percent} 1460 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MBOFF W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2120 30 0 0 {name=l15 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2120 0 0 0 {name=l16 sig_type=std_logic lab=VSSA}
 T {holds IBIAS low while disabled} 2160 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MPS W=12.5 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MPS W=50 L=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l17 sig_type=std_logic lab=PB}
 C {lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 290 0 0 {name=l19 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 260 0 0 {name=l20 sig_type=std_logic lab=VSSA}
 T {25 times MB, 0.5 uA into the PB diode} 60 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 260 0 0 {name=MPB W=2 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 260 0 0 {name=MPB W=4 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 290 0 0 {name=l21 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 680 260 0 0 {name=l22 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 720 230 0 0 {name=l23 sig_type=std_logic lab=VDDA}
@@ -55,17 +55,17 @@ C {lab_pin.sym} 1420 230 0 0 {name=l27 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1420 260 0 0 {name=l28 sig_type=std_logic lab=VDDA}
 T {holds PB at VDDA while disabled} 1460 300 0 0 0.25 0.25 {}
 T {ladder} 2100 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=MLAD W=4 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=MLAD W=8 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 290 0 0 {name=l29 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 2080 260 0 0 {name=l30 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2120 230 0 0 {name=l31 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2120 260 0 0 {name=l32 sig_type=std_logic lab=VDDA}
 T {ladder current, 1 uA} 2160 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RLAD W=0.35 L=66 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RLAD W=0.35 L=49 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l33 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 0 550 0 0 {name=l34 sig_type=std_logic lab=VL}
 C {lab_pin.sym} -20 520 0 0 {name=l35 sig_type=std_logic lab=VSSA}
-T {one resistor gives both V_D and the ramp span (about 54 mV), so their ratio is exactly 1} 60 560 0 0 0.25 0.25 {}
+T {one resistor gives both V_D and the ramp span (54 mV at tt, 61 mV at ss_cold), so their ratio is exactly 1} 60 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 520 0 0 {name=MFOOT W=8 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 490 0 0 {name=l36 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 680 520 0 0 {name=l37 sig_type=std_logic lab=VL}
@@ -188,14 +188,18 @@ C {lab_pin.sym} 680 1820 0 0 {name=l111 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 720 1790 0 0 {name=l112 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 720 1820 0 0 {name=l113 sig_type=std_logic lab=VDDA}
 T {threshold to VL} 760 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1820 0 0 {name=CTH W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2800 1790 0 0 {name=l244 sig_type=std_logic lab=TH}
+C {lab_pin.sym} 2800 1850 0 0 {name=l245 sig_type=std_logic lab=VSSA}
+T {about 200 fF on the threshold. The switches' charge otherwise kicks TH past the ramp for a few ns at each swap, and the comparator then toggles twice} 2860 1860 0 0 0.25 0.25 {}
 T {comparator} 1400 1700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1820 0 0 {name=MC1 W=8 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1820 0 0 {name=MC1 W=8 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1850 0 0 {name=l114 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1380 1820 0 0 {name=l115 sig_type=std_logic lab=CAP}
 C {lab_pin.sym} 1420 1790 0 0 {name=l116 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 1420 1820 0 0 {name=l117 sig_type=std_logic lab=CS}
-T {PMOS input, since the ramp sits too low for an NMOS pair's tail at ss_cold. Offset about 3 mV (1 sigma) against a 54 mV span} 1460 1860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1820 0 0 {name=MC2 W=8 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS input at minimum L, whose VSG of 0.69 V at ss_cold leaves the tail 0.27 V of headroom where L 0.5 leaves none. Offset about 6 mV (1 sigma) against a 54 mV span, and it cancels in the period} 1460 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1820 0 0 {name=MC2 W=8 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1850 0 0 {name=l118 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 2080 1820 0 0 {name=l119 sig_type=std_logic lab=TH}
 C {lab_pin.sym} 2120 1790 0 0 {name=l120 sig_type=std_logic lab=CS}
@@ -218,14 +222,14 @@ C {lab_pin.sym} 1420 2110 0 0 {name=l130 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 1380 2080 0 0 {name=l131 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1420 2050 0 0 {name=l132 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1420 2080 0 0 {name=l133 sig_type=std_logic lab=VDDA}
-T {comparator tail, 2 uA} 1460 2120 0 0 0.25 0.25 {}
+T {comparator tail, about 4 uA} 1460 2120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2080 0 0 {name=MC5 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 2050 0 0 {name=l134 sig_type=std_logic lab=O2}
 C {lab_pin.sym} 2080 2080 0 0 {name=l135 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 2120 2110 0 0 {name=l136 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2120 2080 0 0 {name=l137 sig_type=std_logic lab=VSSA}
 T {second stage, sized as MC3 so it trips at the first stage's balance} 2160 2120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=MC6 W=4 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=MC6 W=2 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l138 sig_type=std_logic lab=O2}
 C {lab_pin.sym} -20 2340 0 0 {name=l139 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 2310 0 0 {name=l140 sig_type=std_logic lab=VDDA}
@@ -243,18 +247,18 @@ C {lab_pin.sym} 1380 2340 0 0 {name=l147 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1420 2370 0 0 {name=l148 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1420 2340 0 0 {name=l149 sig_type=std_logic lab=VSSA}
 T {defines O2 while disabled, so no gate after it floats} 1460 2380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2340 0 0 {name=MI1N W=0.84 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2340 0 0 {name=MT2N W=0.84 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 2310 0 0 {name=l150 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2080 2340 0 0 {name=l151 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 2120 2370 0 0 {name=l152 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2120 2370 0 0 {name=l152 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 2120 2340 0 0 {name=l153 sig_type=std_logic lab=VSSA}
-T {swap drivers} 2160 2380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MI1P W=1.68 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+T {Schmitt trigger on O2. O2 crosses a plain inverter's threshold slowly, and the swap's charge injection then made QB chatter, which added OSC edges} 2160 2380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MT2P W=1.68 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2630 0 0 {name=l154 sig_type=std_logic lab=QB}
 C {lab_pin.sym} -20 2600 0 0 {name=l155 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 20 2570 0 0 {name=l156 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 2570 0 0 {name=l156 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 20 2600 0 0 {name=l157 sig_type=std_logic lab=VDDA}
-T {swap drivers} 60 2640 0 0 0.25 0.25 {}
+T {Schmitt trigger} 60 2640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 2600 0 0 {name=MI2N W=0.84 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 2570 0 0 {name=l158 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 680 2600 0 0 {name=l159 sig_type=std_logic lab=QB}
@@ -304,6 +308,30 @@ C {lab_pin.sym} -20 3120 0 0 {name=l187 sig_type=std_logic lab=OSCB}
 C {lab_pin.sym} 20 3090 0 0 {name=l188 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 3120 0 0 {name=l189 sig_type=std_logic lab=VDDA}
 T {output inverter} 60 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 3120 0 0 {name=MT1N W=0.84 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 3090 0 0 {name=l224 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 680 3120 0 0 {name=l225 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 720 3150 0 0 {name=l226 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 720 3120 0 0 {name=l227 sig_type=std_logic lab=VSSA}
+T {Schmitt trigger} 760 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3120 0 0 {name=MTFN W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 3090 0 0 {name=l228 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1380 3120 0 0 {name=l229 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1420 3150 0 0 {name=l230 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1420 3120 0 0 {name=l231 sig_type=std_logic lab=VSSA}
+T {Schmitt feedback} 1460 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3120 0 0 {name=MT1P W=1.68 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 3150 0 0 {name=l232 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 2080 3120 0 0 {name=l233 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 2120 3090 0 0 {name=l234 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2120 3120 0 0 {name=l235 sig_type=std_logic lab=VDDA}
+T {Schmitt trigger} 2160 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 3120 0 0 {name=MTFP W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 3150 0 0 {name=l236 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2780 3120 0 0 {name=l237 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2820 3090 0 0 {name=l238 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 2820 3120 0 0 {name=l239 sig_type=std_logic lab=VDDA}
+T {Schmitt feedback} 2860 3160 0 0 0.25 0.25 {}
 T {wire load: 5f on each internal net} 0 3380 0 0 0.3 0.3 {}
 C {capa.sym} 0 3480 0 0 {name=Cw1 m=1 value=5f}
 C {lab_pin.sym} 0 3450 0 0 {name=l190 sig_type=std_logic lab=CAP}
@@ -356,3 +384,9 @@ C {lab_pin.sym} 1800 3510 0 0 {name=l221 sig_type=std_logic lab=VSSA}
 C {capa.sym} 1920 3480 0 0 {name=Cw17 m=1 value=5f}
 C {lab_pin.sym} 1920 3450 0 0 {name=l222 sig_type=std_logic lab=OSCB}
 C {lab_pin.sym} 1920 3510 0 0 {name=l223 sig_type=std_logic lab=VSSA}
+C {capa.sym} 2040 3480 0 0 {name=Cw18 m=1 value=5f}
+C {lab_pin.sym} 2040 3450 0 0 {name=l240 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 2040 3510 0 0 {name=l241 sig_type=std_logic lab=VSSA}
+C {capa.sym} 2160 3480 0 0 {name=Cw19 m=1 value=5f}
+C {lab_pin.sym} 2160 3450 0 0 {name=l242 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 2160 3510 0 0 {name=l243 sig_type=std_logic lab=VSSA}
