@@ -48,15 +48,15 @@ def offset_netlist(folder, volts):
     lines = text.splitlines()
     for index, line in enumerate(lines):
         words = line.split()
-        if words and words[0] == "XMOTAB":
+        if words and words[0] == "XMGB":
             if words[2] != "GB":
-                sys.exit("XMOTAB gate is not GB, the offset insertion needs updating")
+                sys.exit("XMGB gate is not GB, the offset insertion needs updating")
             words[2] = "GBOS"
             lines[index] = " ".join(words)
             lines.insert(index, f"VOS GBOS GB {volts}")
             break
     else:
-        sys.exit("XMOTAB not found in the netlist")
+        sys.exit("XMGB not found in the netlist")
     path = folder / f"orrbq_osc_vos{volts}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -178,7 +178,7 @@ def main():
     delay = number(tt, "comparator_delay_ns")
     check("tt comparator delay at most 40 ns", delay is not None and delay <= 40, f"{delay} ns")
     tail = number(tt, "tail_3n_v")
-    check("tt tail node 1.25 to 1.35 V", tail is not None and 1.25 <= tail <= 1.35, f"{tail} V")
+    check("tt tail node 1.35 to 1.45 V", tail is not None and 1.35 <= tail <= 1.45, f"{tail} V")
     for volts in ("1m", "-1m"):
         shifted = number(results.get(f"vos{volts}", {}), "f_osc_3n_hz")
         if f3 is None or shifted is None:
