@@ -1,14 +1,14 @@
 # cell  name  type  W(um)  L(um)  nf  nets (d s g b)
 set devices {
-    orrbq_ssf    M1    nfet  10    10   1   {X_S O_S VIN VSSA}
+    orrbq_ssf    M1    nfet  0.5   20   1   {X_S O_S VIN VSSA}
     orrbq_ssf    M2    nfet  1     19   1   {O_S VSSA X_S VSSA}
     orrbq_fvf    M3    pfet  6     15   1   {X_F O_F O_S O_F}
     orrbq_fvf    M4    pfet  500   0.5  25  {O_F VT X_F VT}
     orrbq_branch P1    pfet  128   8    16  {X_S VM VSSA VM}
     orrbq_branch P2    pfet  128   8    16  {O_S VM VSSA VM}
-    orrbq_branch MS    nfet  6     8    6   {X_F VM G VSSA}
+    orrbq_branch MS    nfet  8     8    8   {X_F VM G VSSA}
     orrbq_branch MD    nfet  1     8    1   {G VMR G VSSA}
-    orrbq_branch PV    pfet  6.7   1    1   {VSSA VMR VSSA VMR}
+    orrbq_branch PV    pfet  32    8    4   {VSSA VMR VSSA VMR}
     orrbq_branch MTD   nfet  4     16   1   {IAMP VSSA IAMP VSSA}
     orrbq_branch MT    nfet  4     16   1   {TAIL VSSA IAMP VSSA}
     orrbq_branch MA1   nfet  2     4    1   {VDDA SA1 IREP VSSA}
@@ -19,8 +19,8 @@ set devices {
     orrbq_branch PA2   pfet  40    2    4   {G VDDA AO VDDA}
     orrbq_branch PR1   pfet  120   0.5  6   {YR IREP YR IREP}
     orrbq_branch PR2   pfet  0.42  16   1   {VSSA YR VSSA YR}
-    orrbq_branch MC1   nfet  8     6    1   {VCM VH VCM VSSA}
-    orrbq_branch MC2   nfet  48    1    4   {VH VSSA VH VSSA}
+    orrbq_branch MC1   nfet  0.5   20   1   {VCM VH VCM VSSA}
+    orrbq_branch MC2   nfet  36    1    4   {VH VSSA VH VSSA}
     orrbq_branch MSN1  nfet  1     19   1   {SU1 VSSA X_S VSSA}
     orrbq_branch MSN2  nfet  1     19   1   {SU2 SU1 X_S VSSA}
     orrbq_branch MSN3  nfet  1     19   1   {SU3 SU2 X_S VSSA}
@@ -35,11 +35,11 @@ set devices {
 
 # cell  name  units of 30 x 30 um  nets (top bottom)
 set capacitors {
-    orrbq_ssf    C1  33  {X_S O_S}
-    orrbq_ssf    C2  14  {O_S VSSA}
-    orrbq_fvf    C1  14  {X_F O_F}
-    orrbq_fvf    C2  41  {O_F VT}
-    orrbq_branch CT  11  {VT VSSA}
+    orrbq_ssf    C1  22  {X_S O_S}
+    orrbq_ssf    C2  38  {O_S VSSA}
+    orrbq_fvf    C1  36  {X_F O_F}
+    orrbq_fvf    C2  37  {O_F VT}
+    orrbq_branch CT  22  {VT VSSA}
 }
 
 # row order, matched groups as {pattern A B}

@@ -105,10 +105,10 @@ C {lab_pin.sym} 2080 780 0 0 {name=l57 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 2120 810 0 0 {name=l58 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2120 780 0 0 {name=l59 sig_type=std_logic lab=VSSA}
 T {mirror output} 2160 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=COSC W=3.1 L=3.1 MF=5 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=COSC W=3.2 L=3.2 MF=9 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 0 {name=l60 sig_type=std_logic lab=CAP}
 C {lab_pin.sym} 0 1070 0 0 {name=l61 sig_type=std_logic lab=VSSA}
-T {C_OSC, five units of 21 fF, sets 64 kHz at code 13 at tt. The count scales with I_F} 60 1080 0 0 0.25 0.25 {}
+T {C_OSC, nine units of 22 fF for I_F of 4.6 nA at code 13, puts f_c / f_OSC at 1/256 at tt. The count scales with I_F} 60 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1040 0 0 {name=MPARK W=0.42 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1010 0 0 {name=l62 sig_type=std_logic lab=CAP}
 C {lab_pin.sym} 680 1040 0 0 {name=l63 sig_type=std_logic lab=ENB}
