@@ -20,10 +20,14 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $*.sch >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
-layout: layout/orrbq_core.tcl
+layout: build/layout/drawn
+
+# drawn again only when the script changes, so a bench that is reading the GDS keeps it
+build/layout/drawn: layout/orrbq_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orrbq_core.tcl >build/layout/magic.log 2>&1 </dev/null
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds, see build/layout/magic.log"; exit 1; }; done
+	@touch $@
 
 picture: layout
 	klayout -zz -r layout/picture.py

@@ -6,7 +6,7 @@ import numpy as np
 from . import common, filter
 
 CLOCK_HZ = 32768.0
-RUN_AFTER_DONE = 13e-3
+RUN_AFTER_DONE = 20e-3
 POWER_WINDOW = 4e-3
 
 # nodes within 10 mV, and follower currents within 5 % read from their gates and sources as the

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Each case below held for the plan as it then stood. The table gives the failing case, its severity, the change made or the reason for none, and the run that covers it. Results of those runs are in ``doc/review.md``.
+The plan was reviewed twice before and during the first cut, and the first cut and the revised plan were reviewed again before the second. Each case below held for the plan as it then stood. The table gives the failing case, its severity, the change made or the reason for none, and the run that covers it. Results of those runs are in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was reviewed twice before and during the first cut. Each case below hel
      - A drawn core needs locked limits of kind analog.
      - medium
      - Locked file written before the layout lands.
-     - pending until the core is drawn
+     - signoff/orrbq_core.toml, of kind analog, with DRC, LVS, extraction and the core_noise row
    * - R2-1
      - An oscillator with one NMOS ramp and one PMOS ramp sees each pair's offset to first order, 4.5 % at 3.2 sigma.
      - high
@@ -87,3 +87,68 @@ The plan was reviewed twice before and during the first cut. Each case below hel
      - medium
      - EN low clears DONE, and a synchronised rise of EN with RSTN high runs the whole step table again.
      - Icarus case after DONE; logic bench of the third cut
+   * - R1
+     - THD of -22 dB at 175 mVpp and 50 Hz, set by the Butterworth alignment: the low-Q section's follower swings by (1 - H) of the input.
+     - high
+     - Sections realigned so that the NMOS and PMOS second harmonics cancel (SSF Q 1.02, FVF Q 0.78, equal f0), SSF follower at W 0.5 L 20 for a lower gm/ID, X_S injector reference below the signal swing.
+     - thd bench at every corner, THD, HD2 and HD3 printed apart
+   * - R2, V3
+     - The SSF's I1:I2 split (P1 and P2 of 18 um2) alone gives 4.4 % of cutoff at 3.2 sigma.
+     - high
+     - P1 and P2 of 1024 um2 each, drawn ABBA.
+     - filter_ac bench, 300 samples at ss_cold; tracking row
+   * - R3
+     - The oscillator stalls in 10 of 30 samples, its five-stage comparator's offset reaching the ramp span.
+     - high
+     - Oscillator rebuilt: chopped PMOS replica pair on I_F, one continuous-time comparator of two stages with a Schmitt trigger and no latch, ramp span and V_D from one ladder.
+     - tracking row, 30 samples at ss_cold
+   * - R4
+     - Tracking drifts to -12 % at code 31 at ss_cold, the replica pair in deep weak inversion.
+     - medium
+     - Replica pair at the FVF follower's I/(W/L), body at its tail.
+     - track_ends record at codes 0 and 31
+   * - R5
+     - Start-up takes 10.8 ms at ss_cold.
+     - high
+     - None yet. X_F relaxes last through the sink alone, and a start-up sink on X_F is the planned fix.
+     - startup row at every corner
+   * - R6
+     - Supply current after DONE is 76 nA at ff_hot against 12.9 nA at tt.
+     - medium
+     - The powered-down oscillator leaked 64 nA through L 0.15 logic. The rebuilt oscillator uses L 0.5 logic.
+     - supply bench by block at the three corners
+   * - R7
+     - The xschem schematics were written by a program.
+     - medium
+     - Generator and its sources removed, the .sch files are the sources.
+     - read at review
+   * - R8
+     - The cal bench takes 13 to 16 CPU minutes a corner against 10.
+     - medium
+     - Lighter oscillator with larger time steps.
+     - cal bench's cpu_minutes in the README
+   * - R9
+     - Noise margin at ff_hot is 10 %.
+     - low
+     - CT doubled to 40 pF after the realignment raised the VT amplifier's contribution.
+     - noise row at every corner
+   * - V1
+     - Equal sections leave a quarter of the NMOS second harmonic.
+     - high
+     - a_P / a_N set from transistor runs, as R1.
+     - thd bench at every corner
+   * - V2
+     - At Q 0.8 the stopband has no margin at the trim edge.
+     - medium
+     - Alignment of R1. Of the first cut's 3.1 dB over the ideal 48.3 dB, about 1.3 dB came from VT, which returns the FVF's C2 and was held by only 20 pF. The rest was not traced.
+     - stopband row at every corner; crossings record
+   * - V4
+     - A 28-unit fixed leg spans only 0.72 to 1.34 of cutoff with moderate-inversion followers.
+     - medium
+     - Fixed leg of 24 units, I_LSB = I_F / 37.
+     - dac_sweep rows trim_low and trim_high; crossings record
+   * - V5
+     - A moderate-inversion M3 empties M4's window at ff_hot.
+     - medium
+     - M3 was not moved (see R1), so M4 kept its size.
+     - dc bench at every corner and over 30 mismatch samples at ss_cold and ff_hot

@@ -22,42 +22,73 @@ orrbq is a self-tuning fourth-order 250 Hz low-pass filter for the ECG front end
 
 ## Results
 
-Every figure below is from a schematic simulation: `signoff run signoff/orrbq.toml` of the first-cut commit, on this machine, at the three corners of the locked limits (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with resistors and capacitors high, ff_hot at 1.98 V and 70 C with them low). Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+Unless a line says otherwise, every figure below comes from `signoff run signoff/orrbq.toml -v` of the second-cut commit on this machine, at the three corners of the locked limits (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with resistors and capacitors high, ff_hot at 1.98 V and 70 C with them low). orrbq_ssf, orrbq_fvf and orrbq_branch run from their extracted layouts (capacitance only), and the DAC, the oscillator and the logic from their schematics, so every figure is from the extracted core with the rest on the schematic. The model is not built yet.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Cutoff after calibration (cal) | 237.5 to 262.5 Hz | 248.6 Hz, code 13 | 243.6 Hz, code 15 | 247.6 Hz, code 11 | met on the schematic |
-| 10 Hz gain less 1 kHz gain (cal) | at least 44 dB | 51.4 dB | 51.8 dB | 51.5 dB | met on the schematic |
-| DONE after reset release (cal) | at most 15 ms | 13.05 ms | 13.05 ms | 13.05 ms | met |
-| Power after calibration (cal) | at most 40 nW at tt | 23.2 nW | | | met |
-| Branch settled after the hand-over (cal) | at most 9.5 ms | 6.1 ms | 7.8 ms | 5.4 ms | met |
-| THD, 175 mVpp at 50 Hz (thd) | at most -40 dB | -23.2 dB | -22.3 dB | -24.3 dB | pending |
-| Noise, 0.5 to 200 Hz (noise) | at most 60 uV | 46.3 uV | 43.6 uV | 54.5 uV | met on the schematic, stretch of 40 uV missed |
-| Tracking, 30 samples (track) | within 2.5 % | | 10 samples stall, others -10.5 to +59.8 % | | pending |
-| Start-up after the supply ramp (startup) | at most 9.5 ms | 5.8 ms | 10.8 ms | 7.4 ms | pending at ss_cold |
-| Phase margin of the VT loop (loop) | at least 60 deg | 89.0 deg | 91.9 deg | 88.7 deg | met |
-| Least window of the stack (dc) | at least 3 UT | 5.2 UT | 4.6 UT | 3.03 UT | met |
-| VT headroom below VDDA (dc) | at least 10 mV | 356 mV | 60 mV | 730 mV | met |
-| DAC span, I(0)/I(13) and I(31)/I(13) (dac_sweep) | at most 0.70, at least 1.40 | 0.683, 1.439 | 0.684, 1.439 | 0.682, 1.439 | met |
+| Cutoff after calibration (cal) | 237.5 to 262.5 Hz | 252.95 Hz, code 16 | CAL_SS_FC | 251.56 Hz, code 14 | CAL_SS_STATUS |
+| 10 Hz gain less 1 kHz gain (cal) | at least 44 dB | 49.6 dB | CAL_SS_ATT | 49.8 dB | met |
+| DONE after reset release (cal) | at most 15 ms | 13.05 ms | CAL_SS_DONE | 13.05 ms | met |
+| Power after calibration (cal) | at most 40 nW at tt | 25.2 nW | | | met |
+| Branch settled after the hand-over (cal) | at most 9.5 ms | 7.80 ms | CAL_SS_HO | 7.63 ms | CAL_SS_HOSTATUS |
+| THD, 175 mVpp at 50 Hz (thd) | at most -40 dB | -42.6 dB | -43.0 dB | -46.3 dB | met |
+| HD2, HD3 (thd) | | -44.9, -46.5 dB | -49.9, -44.1 dB | -47.8, -51.8 dB | printed |
+| Noise, 0.5 to 200 Hz (noise) | at most 60 uV | 50.5 uV | 50.1 uV | 55.8 uV | met, stretch of 40 uV missed |
+| Tracking, 30 samples at ss_cold (track) | within 2.5 % | | -6.50 to +1.97 %, 8 outside | | pending |
+| Start-up after the supply ramp (startup) | at most 9.5 ms | 7.61 ms | 12.75 ms | 8.85 ms | pending at ss_cold |
+| Phase margin of the VT loop (loop) | at least 60 deg | 88.5 deg | 100.3 deg | 87.8 deg | met |
+| Least window of the stack (dc) | at least 3 UT | 4.72 UT | 4.60 UT | 3.27 UT | met |
+| Least window, 30 samples (dc) | at least 3 UT | | 3.02 UT or more over ss_cold and ff_hot | | met |
+| VT headroom below VDDA (dc) | at least 10 mV | 330 mV | 14.5 mV | 710 mV | met |
+| VT headroom, 30 samples (dc) | at least 10 mV | | -6.8 mV, 11 of 60 under | | pending |
+| DAC span, I(0)/I(13) and I(31)/I(13) (dac_sweep) | at most 0.70, at least 1.40 | 0.649, 1.486 | 0.649, 1.486 | 0.648, 1.486 | met |
+| VT and VM drift over 100 ms (hold) | at most 10 mV | 0.7 uV | 55 uV | 0.9 uV | met |
 
-The cal bench simulates the whole IP from the supply ramp through DONE and 13 ms beyond it, then runs .ac at the code found. It took 15.7 CPU minutes at tt, 13.3 at ss_cold and 14.5 at ff_hot (its `cpu_minutes` figure), against a budget of 10 minutes a corner. The whole `signoff run` took 24 minutes 48 seconds of wall time and 144 CPU minutes on this machine's 8 cores; `.ci/run` prints its own wall time at the end.
+The filter's own five-step search (thd and noise benches) ends at code 15 at tt, 31 at ss_cold and 13 at ff_hot. At ss_cold the extracted core reaches only 245.4 Hz at code 31, because VT's headroom collapses above about code 20 there (schematic runs of the filter at fixed codes gave 230.4 Hz at code 13 and 260.7 Hz at code 31). The trim range has no margin at ss_cold, and this stands in the pending list.
 
-A static sweep of f_OSC per code at tt (`make osc-sweep`) predicts code 13. The calibration at tt found 13, and with EN raised 20 ms before reset release (`make early-en`) it found 12, with DONE 13.04 ms after the release, the hand-over settled in 7.7 ms and the cutoff at 242.5 Hz. f_OSC at code 13 lies 0.03 counts under the decision threshold, where an asynchronous window reads 126 or 127, so both results lie within one count of the prediction. The early-EN run took 17.8 CPU minutes.
+Over the 30 mismatch samples of the tracking row at ss_cold and code 16, f_OSC spans 56.7 to 60.7 kHz (sigma 1.57 %) and the filter's cutoff 219.6 to 238.3 Hz (sigma 2.06 %). A 300-sample run of the filter alone at ss_cold on the schematic (`signoff sim signoff/orrbq.toml filter_ac --corner ss_cold --samples 300`, before the layout keys were added) gave a cutoff sigma of 1.73 %, of which a regression puts 0.14 % on the I1:I2 split and the rest on the DAC leg, which the oscillator shares.
 
-Tracking at the ends of the code range (`make track-ends`, no mismatch) gave -10.9 % at code 0 and -3.7 % at code 31 at tt, -5.9 % and -11.9 % at ss_cold, and -3.1 % and -4.3 % at ff_hot, against a systematic error of 1 %.
+The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 16.8 CPU minutes at tt and 17.6 at ff_hot (its `cpu_minutes` figure) against a budget of 10. Before the realigned filter raised I_F to 4.6 nA and before the core was extracted, the rebuilt oscillator gave 9.85 CPU minutes at tt. CAL_SS_CPU
+
+### Supply current by block
+
+From the supply bench (`make supply`), a transient from the supply ramp at code 13 with the oscillator off, averaged over its last 5 ms.
+
+| Supply (nA) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DAC, with every current it sources into the branch, replica, amplifier, VCM generator and start-up | 11.56 | 11.29 | 11.79 |
+| core's own supply (VT amplifier's reference input and mirrors, start-up inverter) | 2.00 | 1.94 | 2.05 |
+| oscillator, powered down | 0.051 | 0.039 | 0.122 |
+| total I(VDDA) | 13.61 | 13.27 | 13.97 |
+
+The first cut drew 76.1 nA at ff_hot, 63.8 nA of it into the powered-down oscillator, whose L 0.15 logic leaked.
+
+### Crossed corners
+
+CROSS_TEXT
+
+### Drawn core
+
+The core's three cells are drawn by one Magic script, `layout/orrbq_core.tcl` (`make layout`, described in `doc/layout.md`), and judged in signoff/orrbq_core.toml: DRC in KLayout's deck and Magic, LVS in netgen and extraction with capacitance only, all clean (`signoff run signoff/orrbq_core.toml --only drc,lvs,pex` of this commit). Their areas are 125,770 um2 for orrbq_ssf, 158,970 um2 for orrbq_fvf and 223,990 um2 for orrbq_branch, 0.51 mm2 in all, most of it the MIM arrays. The noise of the extracted core at the code that the filter's own search finds (`signoff sim signoff/orrbq_core.toml core_noise`) is 50.5, 50.1 and 55.8 uV at tt, ss_cold and ff_hot, against 60 uV.
+
+![The three drawn cells](doc/layout.png)
+
+Magic's extraction adds about 5 % to every MIM capacitor, so the extracted cutoff at a given code is about 5 % lower than the schematic's, and C_OSC was set on the extracted core.
 
 ## Use
 
-`make` netlists the schematics, builds the logic and runs the whole-IP calibration at typical (`signoff sim signoff/orrbq.toml cal --corner tt`). `make test` runs the Python and logic tests with pytest, then `signoff run signoff/orrbq.toml`.
+`make` netlists the schematics, builds the logic and runs the whole-IP calibration at typical (`signoff sim signoff/orrbq.toml cal --corner tt`). `make test` runs the Python and logic tests with pytest, then `signoff run` on signoff/orrbq.toml and on signoff/orrbq_core.toml.
 
 The project needs `signoff`, the sign-off command installed on the design machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists every figure not yet met and every part not yet built.
 
-Other tools are used where the machine has them: ngspice 45 with d_cosim, Icarus Verilog, Yosys, xschem and the sky130A PDK under `$PDK_ROOT`. The measurements need Python 3.11 with numpy and scipy, and the tests need pytest. `.ci/run` installs the Python packages and runs `make test`.
+Other tools are used where the machine has them: ngspice 45 with d_cosim, Icarus Verilog, Yosys, xschem, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The measurements need Python 3.11 with numpy and scipy, and the tests need pytest. `.ci/run` installs the Python packages and runs `make test`.
 
 | Target | What it runs |
 |---|---|
 | `make` | whole-IP calibration at tt |
-| `make test` | pytest, then `signoff run` |
+| `make test` | pytest, then `signoff run` on both configurations |
+| `make crossings` | each block's shortest bench at the crossed corners of `benches/crossings.toml` |
+| `make supply` | supply current by block at the three corners |
 | `make sections` | SSF and FVF alone at tt, ω0 and Q beside the formula |
 | `make osc-sweep` | f_OSC at every code at tt and the code that the search should find |
 | `make early-en` | calibration at tt with EN raised 20 ms before reset release |
@@ -76,4 +107,4 @@ Other tools are used where the machine has them: ngspice 45 with d_cosim, Icarus
 | `benches/` | ngspice decks and the command benches in Python |
 | `orrbq_meas/` | measurements: rawfile reader, cutoff, THD, noise, count-to-code |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, review results, design failures |
+| `doc/` | design review, review results, design failures, layout |

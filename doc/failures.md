@@ -53,3 +53,51 @@ The track bench with 30 mismatch samples at ss_cold (signoff run of the first cu
 ## Two windows short at ff_hot after the sink resizing
 
 Moving the sink to six 1 um fingers raised its VDS, and with it X_F, so the dc bench gave 2.8 UT across the FVF follower M3 and 2.97 UT across the SSF source P1 at ff_hot. M3 is now W/L 0.4 and the SSF sources W/L 18, which gives at least 3.03 UT on every window at the three corners.
+
+## Noise of 68 to 89 uV after the realignment
+
+With the sections realigned and CT at 11 units, the noise bench gave 68 to 89 uV (schematic, ff_hot and ss_cold), and 150 uV with CT halved. Ranking the device contributions of .noise put the VT amplifier's devices (PA1, PA2, MT, MTD, MD) first. The sink's current noise charges VT, and VT reaches VOUT through the FVF's C2, a path the new alignment strengthens. CT is now 22 units (40 pF), which gives 51.1, 53.7 and 56.6 uV at tt, ss_cold and ff_hot.
+
+## THD of -40 dB at code 13 and -35 dB at code 11
+
+After the realignment the thd bench gave -40.0 dB at tt and -35.2 dB at code 11. X_S swings 16 mV with the signal, and the X_S start-up injector compared the sense current with a 0.82 nA reference that lay inside the sense current's swing, so the injector switched on at the signal troughs, most at low codes. The reference PSR is now 3 units (0.35 nA), which gives -43.2 dB at code 11 and -43.3 dB at the found code at tt.
+
+## M2 window of 2.87 UT at ff_hot after M1 moved
+
+M1 at W 0.5 L 20 raised its VGS, which lowered O_S and left M2 2.87 UT at ff_hot (dc bench). MC2 of the VCM generator is now W 36, which raises VCM and O_S and gives 3.28 UT.
+
+## Follower gm/ID lowered by 16.5 % only
+
+The kit's nfet bins stop at L 20.2 um, and W 0.42 at L 20 has no valid ss model, so one device cannot take M1 below gm/ID 22.7 /V at 2.25 nA (16.5 % under the first cut). The kit's pfet stays near 17 /V over W 0.42 to 6 um and L 15 to 20 um, so M3 was not changed. THD still meets -40 dB at every corner through the HD2 balance. A further cut needs series followers.
+
+## Oscillator comparator with an NMOS input
+
+The first rebuild had an NMOS input pair whose tail sat at 60 mV, so at start-up it tripped only at 1.3 V. The input is now a PMOS pair, at L 0.15 so that its VSG (0.69 V at ss_cold) leaves the tail headroom.
+
+## Oscillator threshold dragged by kick-back
+
+The comparator's input capacitance pulled TH and the pair's gates along with the ramp through the high-impedance ladder taps, which gave delays of 400 to 800 ns. VH and VL now have 0.8 pF of MIM each.
+
+## Oscillator replica kicking C_OSC
+
+The replica pair at W 3 L 15 moved C_OSC by about 11 mV at every swap through its drain charge. It is now W 1.5 L 7.5 at the same I/(W/L), and the kick is about 4 mV.
+
+## Oscillator double switching
+
+A plain inverter after the comparator toggled twice when the swap's charge kicked TH, which gave a 6 % spread of f_OSC over 30 samples at tt (track bench). A Schmitt trigger and 200 fF on TH removed it.
+
+## Oscillator spread from its bias mirrors
+
+With the bias diode at W 0.5 L 1, V_D ranged from 53 to 115 mV over mismatch and f_OSC spread by 10 % at ss_cold. The mirrors are now L 8 and L 4, and the spread of f_OSC at a fixed current is -2.6 to +0.2 %.
+
+## Oscillator leaking 64 nA at ff_hot
+
+The supply bench gave 63.8 nA into the powered-down first-cut oscillator at ff_hot against 0.87 nA at tt, nearly all of the 76 nA that the cal bench measured after DONE. Its logic used L 0.15 devices, one of which alone leaked 47 nA at ff_hot. The rebuilt oscillator uses L 0.5 logic and leaks 114 pA at ff_hot.
+
+## C_OSC sized for the first cut's branch current
+
+The rebuilt oscillator was sized for I_F of 3 nA, and the realigned filter runs at 4.6 nA, so the cal bench found code 1 and 170.5 Hz at tt. The oscillator's tail is I_F, so it ran 45 % fast. C_OSC is now nine units of 3.2 um, set with the track bench on the extracted core at tt. About 84 fF of the node's capacitance does not scale with the unit count, so the count alone could not be scaled with the current.
+
+## MIM spacing and a floating substrate in the first layout
+
+The first DRC of orrbq_ssf found metal3 tracks 1.2 um from the MIM plates against 1.34 um (capm.11), and a body line 0.14 um from a via2 pad (met2.2). The row gaps are now 4 um and the body line moved. The first extraction of orrbq_fvf put its parasitics on a floating substrate node, since a cell of PMOS devices had no substrate tie, so every drawn cell now has a VSSA tie.

@@ -21,9 +21,9 @@ The script takes every size from two tables at its top, one line a device: trans
 | P1, P2 | ABBA, each half 8 fingers of 8 um |
 | MA1, MA2 | ABBA, each half one finger of 1 um |
 | PA1, PA2 | ABBA, each half 2 fingers of 10 um |
-| MS, MD | MD between the two halves of MS, each of 3 fingers of 1 um |
+| MS, MD | MD between the two halves of MS, each of 4 fingers of 1 um |
 | PR1 and M4 | in different cells, so both have 20 um fingers at L 0.5, gate contacts on top and their own ring and n-well |
-| MC1 and M1 | in different cells, so both are single fingers with the same orientation and ring (the schematic sizes them 8/6 and 10/10) |
+| MC1 and M1 | in different cells, so both are one finger of W 0.5 L 20 with the same orientation and ring |
 
 ## Capacitor arrays
 
@@ -31,35 +31,27 @@ Every capacitor is built from 30 x 30 um units of cap_mim_m3_1. The two capacito
 
 The gaps between unit rows carry one metal4 track for a top plate and one metal3 track for a bottom plate, and their nets alternate from gap to gap between the two capacitors. Each unit reaches the gap above or below that carries its own nets. The first capacitor's tracks leave the array on the left and the second's on the right. The gaps are 4 um wide because the kit keeps unrelated metal3 1.34 um from a MIM plate (capm.11).
 
-| Cell | Capacitor | Units | Top | Bottom | Array with its ring |
-|---|---|---|---|---|---|
-| orrbq_ssf | C1 | 33 | X_S | O_S | 9 x 9 |
-| orrbq_ssf | C2 | 14 | O_S | VSSA | |
-| orrbq_fvf | C1 | 14 | X_F | O_F | 10 x 9 |
-| orrbq_fvf | C2 | 41 | O_F | VT | |
-| orrbq_branch | CT | 11 | VT | VSSA | 6 x 5 |
+| Cell | Capacitor | Units | Top | Bottom |
+|---|---|---|---|---|
+| orrbq_ssf | C1 | 22 | X_S | O_S |
+| orrbq_ssf | C2 | 38 | O_S | VSSA |
+| orrbq_fvf | C1 | 36 | X_F | O_F |
+| orrbq_fvf | C2 | 37 | O_F | VT |
+| orrbq_branch | CT | 22 | VT | VSSA |
 
 ## Results
 
-The figures below are from `signoff run signoff/orrbq_core.toml` (DRC in KLayout's deck and Magic, LVS in netgen, extraction with `parasitics = "c"`), with P1 and P2 at W 128 L 8.
+`signoff run signoff/orrbq_core.toml --only drc,lvs,pex` of this commit finds no DRC error in KLayout's deck or in Magic, and LVS matches in netgen for all three cells. Their areas are 125,770 um2 (orrbq_ssf), 158,970 um2 (orrbq_fvf) and 223,990 um2 (orrbq_branch).
 
-| Cell | Area | Wiring capacitance | DRC | LVS |
-|---|---|---|---|---|
-| orrbq_ssf | 105,585 um2 | 4,942 fF | clean | 4 devices, 4 ports match |
-| orrbq_fvf | 120,809 um2 | 6,248 fF | clean | 4 devices, 5 ports match |
-| orrbq_branch | 158,301 um2 | 2,336 fF | clean | 28 devices, 14 ports match |
+The core_noise bench finds the code with the filter's own five-step search on the extracted core, with the DAC and the oscillator from their schematic netlists, and integrates the input-referred noise from 0.5 to 200 Hz (`signoff sim signoff/orrbq_core.toml core_noise`).
 
-The core_noise bench finds the code with the filter's own five-step search on the extracted core, with the DAC and the oscillator from their schematic netlists, and integrates the input-referred noise from 0.5 to 200 Hz. The schematic column is `signoff sim signoff/orrbq_core.toml core_noise --corner CORNER --schematic` with the same sizes.
+| Corner | Code | Cutoff | Noise |
+|---|---|---|---|
+| tt | 15 | 246.9 Hz | 50.5 uV |
+| ss_cold | 31 | 245.4 Hz | 50.1 uV |
+| ff_hot | 13 | 245.1 Hz | 55.8 uV |
 
-| Corner | Code, extracted | Cutoff, extracted | Noise, extracted | Code, schematic | Noise, schematic |
-|---|---|---|---|---|---|
-| tt | 16 | 247.4 Hz | 46.2 uV | 13 | 48.0 uV |
-| ss_cold | 31 | 215.2 Hz | 90.1 uV | 31 | 84.0 uV |
-| ff_hot | 15 | 249.3 Hz | 52.5 uV | 12 | 54.5 uV |
-
-The noise row (at most 60 uV) is missed at ss_cold. There the search ends at code 31 below the target cutoff, on the schematic too (229.7 Hz). With P1 and P2 at their former W 18 L 1, the same schematic run finds code 16 and 43.6 uV, so the miss comes with the new P1 and P2 and not with the layout.
-
-Beside each MIM device, Magic reports about 0.087 pF per unit between the nets of its two plates (3.56 pF between O_F and VT for the 41 units of the FVF's C2). This adds about 5 % to each capacitor, so the extracted cutoff at a given code is lower and the search ends about three codes higher than on the schematic.
+Beside each MIM device, Magic reports about 0.087 pF per unit between the nets of its two plates. This adds about 5 % to each capacitor, so the extracted cutoff at a given code is lower than on the schematic, and at ss_cold the search reaches code 31.
 
 ## Use
 
