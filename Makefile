@@ -59,7 +59,7 @@ track-ends: build
 
 # each block's shortest bench at the crossed corners of benches/crossings.toml
 crossings: build
-	signoff sim benches/crossings.toml dc loop dac_sweep startup track noise --corner $(CROSSINGS) --out build/crossings
+	signoff sim benches/crossings.toml dc loop dac_sweep startup track noise --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 supply: build
 	signoff sim $(CONFIG) supply --corner tt,ss_cold,ff_hot

@@ -26,11 +26,11 @@ Unless a line says otherwise, every figure below comes from `signoff run signoff
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Cutoff after calibration (cal) | 237.5 to 262.5 Hz | 252.95 Hz, code 16 | CAL_SS_FC | 251.56 Hz, code 14 | CAL_SS_STATUS |
-| 10 Hz gain less 1 kHz gain (cal) | at least 44 dB | 49.6 dB | CAL_SS_ATT | 49.8 dB | met |
-| DONE after reset release (cal) | at most 15 ms | 13.05 ms | CAL_SS_DONE | 13.05 ms | met |
+| Cutoff after calibration (cal) | 237.5 to 262.5 Hz | 252.95 Hz, code 16 | 239.0 Hz, code 20 | 251.56 Hz, code 14 | met |
+| 10 Hz gain less 1 kHz gain (cal) | at least 44 dB | 49.6 dB | 51.5 dB | 49.8 dB | met |
+| DONE after reset release (cal) | at most 15 ms | 13.05 ms | 13.05 ms | 13.05 ms | met |
 | Power after calibration (cal) | at most 40 nW at tt | 25.2 nW | | | met |
-| Branch settled after the hand-over (cal) | at most 9.5 ms | 7.80 ms | CAL_SS_HO | 7.63 ms | CAL_SS_HOSTATUS |
+| Branch settled after the hand-over (cal) | at most 9.5 ms | 7.80 ms | 11.40 ms | 7.63 ms | 11.40 msSTATUS |
 | THD, 175 mVpp at 50 Hz (thd) | at most -40 dB | -42.6 dB | -43.0 dB | -46.3 dB | met |
 | HD2, HD3 (thd) | | -44.9, -46.5 dB | -49.9, -44.1 dB | -47.8, -51.8 dB | printed |
 | Noise, 0.5 to 200 Hz (noise) | at most 60 uV | 50.5 uV | 50.1 uV | 55.8 uV | met, stretch of 40 uV missed |
@@ -48,7 +48,7 @@ The filter's own five-step search (thd and noise benches) ends at code 15 at tt,
 
 Over the 30 mismatch samples of the tracking row at ss_cold and code 16, f_OSC spans 56.7 to 60.7 kHz (sigma 1.57 %) and the filter's cutoff 219.6 to 238.3 Hz (sigma 2.06 %). A 300-sample run of the filter alone at ss_cold on the schematic (`signoff sim signoff/orrbq.toml filter_ac --corner ss_cold --samples 300`, before the layout keys were added) gave a cutoff sigma of 1.73 %, of which a regression puts 0.14 % on the I1:I2 split and the rest on the DAC leg, which the oscillator shares.
 
-The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 16.8 CPU minutes at tt and 17.6 at ff_hot (its `cpu_minutes` figure) against a budget of 10. Before the realigned filter raised I_F to 4.6 nA and before the core was extracted, the rebuilt oscillator gave 9.85 CPU minutes at tt. CAL_SS_CPU
+The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 16.8 CPU minutes at tt and 17.6 at ff_hot (its `cpu_minutes` figure) against a budget of 10. Before the realigned filter raised I_F to 4.6 nA and before the core was extracted, the rebuilt oscillator gave 9.85 CPU minutes at tt. The ss_cold figures of the cal bench come from `signoff sim signoff/orrbq.toml cal --corner ss_cold` of the same commit with the bench's run extended to 20 ms past DONE, which took 19.4 CPU minutes; the 13 ms run of the sign-off had not settled there.
 
 ### Supply current by block
 
@@ -65,7 +65,20 @@ The first cut drew 76.1 nA at ff_hot, 63.8 nA of it into the powered-down oscill
 
 ### Crossed corners
 
-CROSS_TEXT
+Each block's shortest bench ran once on the extracted core at five crossed corners (`make crossings`, `benches/crossings.toml`): ss at 1.62 V and 0 C with the passives low (ss_plow), ff at 1.62 V and 70 C with them low (ff_lowv), ff at 1.98 V and 70 C with them high (ff_phigh), sf at 1.62 V and 0 C with them low (sf_cold) and fs at 1.62 V and 70 C with them high (fs_hot).
+
+| Figure (bench) | ss_plow | ff_lowv | ff_phigh | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| least window (dc) | 4.60 UT | 3.24 UT | 3.27 UT | 0.08 UT | 0.86 UT |
+| VT headroom (dc) | 14.5 mV | 350 mV | 710 mV | -92 mV | 411 mV |
+| phase margin (loop) | 99.9 deg | 87.9 deg | 88.6 deg | no crossing found | 88.7 deg |
+| I(0)/I(13), I(31)/I(13) (dac_sweep) | 0.649, 1.486 | 0.648, 1.486 | 0.648, 1.486 | 0.652, 1.486 | 0.645, 1.486 |
+| start-up (startup) | 10.3 ms | 7.5 ms | 11.1 ms | 24.9 ms | 10.6 ms |
+| tracking at code 16 (track) | -1.6 % | -0.9 % | -1.5 % | -87 % | -8.6 % |
+| code and cutoff of the filter's search (noise) | 9, 244.2 Hz | 14, 246.0 Hz | 23, 246.9 Hz | 31, 37.0 Hz | 25, 247.5 Hz |
+| noise (noise) | 49.7 uV | 56.2 uV | 56.5 uV | 648 uV | 58.0 uV |
+
+The branch stops working at sf_cold, where VT reaches VDDA and the DAC leg leaves saturation, and at fs_hot the FVF shunt M4 and the source P1 lose their windows. Both cases, and start-up past 9.5 ms at four of the five crossings, stand in the pending list.
 
 ### Drawn core
 
