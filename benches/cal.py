@@ -3,18 +3,16 @@ import shutil
 
 import numpy as np
 
-from . import common, filter
+from . import common, filter, settle
 
 CLOCK_HZ = 32768.0
 RUN_AFTER_DONE = 20e-3
 POWER_WINDOW = 4e-3
 
-# nodes within 10 mV, and follower currents within 5 % read from their gates and sources as the
-# startup bench does, since an extracted netlist has no device names
+# the nodes that the settling test of benches/settle.py reads
 CORE = "xip.xanalog.xcore"
-NODES = [f"v({CORE}.vm)", f"v({CORE}.o_s)", "v(vout)"]
-SAVED = NODES + ["v(vin)"]
-BOLTZMANN_OVER_Q = 8.617333e-5
+SETTLE = {"vin": "v(vin)", "vm": f"v({CORE}.vm)", "o_s": f"v({CORE}.o_s)", "vout": "v(vout)"}
+SAVED = list(SETTLE.values())
 
 
 BENCH = """
@@ -59,21 +57,6 @@ def rising(time, wave, level):
     return time[index - 1] + fraction * (time[index] - time[index - 1])
 
 
-def last_outside(time, wave, band):
-    outside = np.flatnonzero(np.abs(wave - wave[-1]) > band)
-    return time[outside[-1]] if outside.size else time[0]
-
-
-def settled_after(time, plot, start, temp):
-    wave = {name: np.real(plot[name]) for name in SAVED}
-    band = BOLTZMANN_OVER_Q * (temp + 273.15) * np.log(1.05)
-    follower_m1 = np.abs(wave["v(vin)"] - wave["v(vin)"][-1]) + np.abs(wave[NODES[1]] - wave[NODES[1]][-1])
-    follower_m3 = wave["v(vout)"] - wave[NODES[1]]
-    late = max([start] + [last_outside(time, wave[name], 0.010) for name in NODES]
-               + [last_outside(time, follower_m1, band), last_outside(time, follower_m3, band)])
-    return late - start
-
-
 def bench(setting, reset_at=10e-6):
     """Reset is released at the end of the 10 us supply ramp, or later to model EN raised early."""
     vvp = common.ROOT / "build" / "rtl" / "orrbq_cal.vvp"
@@ -97,7 +80,8 @@ def bench(setting, reset_at=10e-6):
     current = -np.real(plot["i(vdda)"])
     average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
-    handover = settled_after(time, plot, done, setting.temp)
+    waves = {key: np.real(plot[name]) for key, name in SETTLE.items()}
+    handover = settle.settled_after(time, start=done, temp=setting.temp, **waves)
     if time[-1] - done - handover < POWER_WINDOW:
         raise common.BenchError(f"the branch had not settled {(time[-1] - done) * 1e3:.1f} ms after DONE")
 

@@ -51,7 +51,10 @@ OSCILLATOR_OPTIONS = ".option method=gear trtol=1 reltol=3e-3"
 OSCILLATOR_STEP = "50n"
 
 
-def deck(setting, title, body, control, includes=("orrbq_core.spice", "orrbq_analog.spice")):
+INCLUDES = ("orrbq_core.spice", "orrbq_analog.spice")
+
+
+def deck(setting, title, body, control, includes=INCLUDES):
     lines = [f"orrbq {title}",
              f".include {setting.header}",
              f".include {setting.netlist}"]

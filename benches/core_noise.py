@@ -2,8 +2,7 @@ import re
 from pathlib import Path
 
 from . import common, filter
-from orrbq_meas import code as calibration
-from orrbq_meas import noise, response
+from orrbq_meas import noise
 
 UNDRAWN = ("orrbq_dac", "orrbq_osc")
 
@@ -22,17 +21,9 @@ def includes(setting):
     return names
 
 
-def cutoff(setting, code, decks):
-    control = "\n".join(["op", "ac dec 40 1 10k", f"write search_{code}.raw v(vout) v(sig)"])
-    common.run(setting, f"search_{code}",
-               common.deck(setting, "core search", filter.bench_body(code), control, decks))
-    plot = common.plots(setting, f"search_{code}.raw")[0]
-    return response.cutoff_hz(plot.scale, plot["v(vout)"] / plot["v(sig)"])
-
-
 def bench(setting):
     decks = includes(setting)
-    code, fc = calibration.fc_bisect(lambda trial: cutoff(setting, trial, decks))
+    code, fc = filter.calibrated_code(setting, decks)
     control = "op\nnoise v(vout) vsig dec 20 0.1 2k\nsetplot noise1\nwrite noise.raw inoise_spectrum onoise_spectrum"
     common.run(setting, "noise", common.deck(setting, "core noise", filter.bench_body(code), control, decks))
     plot = common.plots(setting, "noise.raw")[0]

@@ -22,13 +22,13 @@ def bench_body(code, signal="vsig sig pre dc 0 ac 1"):
     return SOURCES + signal + "\n" + common.code_sources(code) + "\n"
 
 
-def sweep_cutoff(setting, codes, name="sweep"):
+def sweep_cutoff(setting, codes, name="sweep", includes=common.INCLUDES):
     """Cutoff and 1 kHz attenuation from .ac at each code, in one ngspice run."""
     control = []
     for code in codes:
         control += [common.code_alters(code, setting.vdd), "op", "ac dec 40 1 10k",
                     f"write {name}_{code}.raw v(vout) v(sig)"]
-    common.run(setting, name, common.deck(setting, "filter sweep", bench_body(codes[0]), "\n".join(control)))
+    common.run(setting, name, common.deck(setting, "filter sweep", bench_body(codes[0]), "\n".join(control), includes))
     result = {}
     for code in codes:
         plot = common.plots(setting, f"{name}_{code}.raw")[0]
@@ -37,13 +37,13 @@ def sweep_cutoff(setting, codes, name="sweep"):
     return result
 
 
-def calibrated_code(setting):
+def calibrated_code(setting, includes=common.INCLUDES):
     """Code from a five-step search on the filter's own .ac, as the oscillator would find it."""
     found = {}
 
     def measure(code):
         if code not in found:
-            found[code] = sweep_cutoff(setting, [code], f"search_{code}")[code][0]
+            found[code] = sweep_cutoff(setting, [code], f"search_{code}", includes)[code][0]
         return found[code]
 
     return calibration.fc_bisect(measure)

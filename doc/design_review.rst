@@ -100,7 +100,7 @@ The plan was reviewed twice before and during the first cut, and the first cut a
    * - R3
      - The oscillator stalls in 10 of 30 samples, its five-stage comparator's offset reaching the ramp span.
      - high
-     - Oscillator rebuilt: chopped PMOS replica pair on I_F, one continuous-time comparator of two stages with a Schmitt trigger and no latch, ramp span and V_D from one ladder.
+     - Oscillator rebuilt: chopped PMOS replica pair on I_F, one continuous-time comparator of two stages with a Schmitt trigger and no latch, ramp span and V_D from one ladder. The chopper leaves about 0.6 %/mV of the pair's offset in f_OSC, so the pair has 45 um2 a device (W 3 L 15 um).
      - tracking row, 30 samples at ss_cold
    * - R4
      - Tracking drifts to -12 % at code 31 at ss_cold, the replica pair in deep weak inversion.
@@ -110,7 +110,7 @@ The plan was reviewed twice before and during the first cut, and the first cut a
    * - R5
      - Start-up takes 10.8 ms at ss_cold.
      - high
-     - None yet. X_F relaxes last through the sink alone, and a start-up sink on X_F is the planned fix.
+     - The supply ramp leaves X_F near VT with the shunt M4 off. A copy of M4 from the replica top (PFD) against 50 pA detects it, and MFS with MFK then pull about 50 nA from X_F. The VT amplifier lost its degeneration diodes, which took the VT loop's time constant from about 5 ms to about 1 ms (doc/failures.md).
      - startup row at every corner
    * - R6
      - Supply current after DONE is 76 nA at ff_hot against 12.9 nA at tt.
@@ -125,7 +125,7 @@ The plan was reviewed twice before and during the first cut, and the first cut a
    * - R8
      - The cal bench takes 13 to 16 CPU minutes a corner against 10.
      - medium
-     - Lighter oscillator with larger time steps.
+     - Lighter oscillator. A step paced by OSC_EN was tried and saved 4 % (doc/failures.md). Open.
      - cal bench's cpu_minutes in the README
    * - R9
      - Noise margin at ff_hot is 10 %.

@@ -11,13 +11,11 @@ set devices {
     orrbq_branch PV    pfet  32    8    4   {VSSA VMR VSSA VMR}
     orrbq_branch MTD   nfet  4     16   1   {IAMP VSSA IAMP VSSA}
     orrbq_branch MT    nfet  4     16   1   {TAIL VSSA IAMP VSSA}
-    orrbq_branch MA1   nfet  2     4    1   {VDDA SA1 IREP VSSA}
-    orrbq_branch MA2   nfet  2     4    1   {AO SA2 VTS VSSA}
-    orrbq_branch MG1   nfet  8     1    1   {SA1 TAIL SA1 VSSA}
-    orrbq_branch MG2   nfet  8     1    1   {SA2 TAIL SA2 VSSA}
+    orrbq_branch MA1   nfet  2     4    1   {VDDA TAIL IREP VSSA}
+    orrbq_branch MA2   nfet  2     4    1   {AO TAIL VTS VSSA}
     orrbq_branch PA1   pfet  40    2    4   {AO VDDA AO VDDA}
     orrbq_branch PA2   pfet  40    2    4   {G VDDA AO VDDA}
-    orrbq_branch PR1   pfet  120   0.5  6   {YR IREP YR IREP}
+    orrbq_branch PR1   pfet  80    0.5  4   {YR IREP YR IREP}
     orrbq_branch PR2   pfet  0.42  16   1   {VSSA YR VSSA YR}
     orrbq_branch MC1   nfet  0.5   20   1   {VCM VH VCM VSSA}
     orrbq_branch MC2   nfet  36    1    4   {VH VSSA VH VSSA}
@@ -31,6 +29,13 @@ set devices {
     orrbq_branch PA3   pfet  40    2    4   {VCP VDDA AO VDDA}
     orrbq_branch MVR   nfet  0.84  16   1   {VCP VSSA IAMP VSSA}
     orrbq_branch PSV   pfet  0.42  1    1   {VT ISV VCP VDDA}
+    orrbq_branch PFD   pfet  240   0.5  12  {FD IREP X_F IREP}
+    orrbq_branch MFR1  nfet  0.42  16   1   {FD FR IAMP VSSA}
+    orrbq_branch MFR2  nfet  0.42  16   1   {FR VSSA IAMP VSSA}
+    orrbq_branch NFI   nfet  0.42  0.5  1   {FDB VSSA FD VSSA}
+    orrbq_branch PFI   pfet  0.84  0.5  1   {FDB VT FD VT}
+    orrbq_branch MFS   nfet  0.42  0.5  1   {X_F FK FDB VSSA}
+    orrbq_branch MFK   nfet  12    1    2   {FK VSSA IAMP VSSA}
 }
 
 # cell  name  units of 30 x 30 um  nets (top bottom)
@@ -46,9 +51,10 @@ set capacitors {
 set rows {
     orrbq_ssf    {M1 M2}
     orrbq_fvf    {M3 M4}
-    orrbq_branch {{ABBA P1 P2} PV {ABA MS MD} {ABBA MA1 MA2} MG1 MG2 MTD MT
+    orrbq_branch {{ABBA P1 P2} PV {ABA MS MD} {ABBA MA1 MA2} MTD MT
                   {ABBA PA1 PA2} PA3 MVR PSV PR1 PR2 MC1 MC2
-                  MSN1 MSN2 MSN3 MSN4 NSU PSUI PSW}
+                  MSN1 MSN2 MSN3 MSN4 NSU PSUI PSW
+                  PFD MFR1 MFR2 NFI PFI MFS MFK}
 }
 
 set ports {
@@ -395,19 +401,15 @@ proc build_cell {cell} {
     place_array $caps 2000 [expr {$channel_top + 1600}]
 
     set span [dict create]
-    foreach entry $links {
-        lassign $entry net lx ly
-        set ty [dict get $track $net]
-        rect metal2 [expr {$lx - 30}] $ly [expr {$lx + 30}] $ty
-        via2 $lx $ty
-        dict lappend span $net $lx
-    }
-    foreach entry $risers {
-        lassign $entry net rx ry
-        set ty [dict get $track $net]
-        rect metal4 [expr {$rx - 100}] $ty [expr {$rx + 100}] $ry
-        via3 $rx $ty
-        dict lappend span $net $rx
+    # device links rise in metal2 and capacitor risers drop in metal4 to their metal3 track
+    foreach {entries layer half via} [list $links metal2 30 via2 $risers metal4 100 via3] {
+        foreach entry $entries {
+            lassign $entry net x y
+            set ty [dict get $track $net]
+            rect $layer [expr {$x - $half}] $y [expr {$x + $half}] $ty
+            $via $x $ty
+            dict lappend span $net $x
+        }
     }
     dict for {net xs} $span {
         set ty [dict get $track $net]

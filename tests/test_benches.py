@@ -1,11 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import cal, common, track
-
-
-class Plot(dict):
-    pass
+from benches import cal, common, settle, track
 
 
 def square(frequency, stop, points_per_period=64, vdd=1.8):
@@ -42,24 +38,24 @@ def test_a_stalled_oscillator_is_an_error():
 
 def test_settling_is_the_last_excursion_after_the_start():
     time = np.linspace(0, 20e-3, 2001)
-    plot = Plot({name: np.where(time < 3e-3, 0.5, 0.3) for name in cal.SAVED})
-    assert cal.settled_after(time, plot, 1e-3, 27.0) * 1e3 == pytest.approx(2.0, abs=0.02)
-    plot[cal.NODES[0]] = np.where(time < 8e-3, 0.5, 0.3)
-    assert cal.settled_after(time, plot, 1e-3, 27.0) * 1e3 == pytest.approx(7.0, abs=0.02)
+    waves = {name: np.where(time < 3e-3, 0.5, 0.3) for name in ("vin", "vm", "o_s", "vout")}
+    assert settle.settled_after(time, start=1e-3, temp=27.0, **waves) * 1e3 == pytest.approx(2.0, abs=0.02)
+    waves["vm"] = np.where(time < 8e-3, 0.5, 0.3)
+    assert settle.settled_after(time, start=1e-3, temp=27.0, **waves) * 1e3 == pytest.approx(7.0, abs=0.02)
 
 
 def test_a_follower_settles_within_ut_ln_1p05_of_its_source():
     time = np.linspace(0, 20e-3, 2001)
-    plot = Plot({name: np.full_like(time, 0.5) for name in cal.SAVED})
+    waves = {name: np.full_like(time, 0.5) for name in ("vin", "vm", "o_s", "vout")}
     # 5 mV on VIN is within the 10 mV node band but moves M1's current by about 20 %
-    plot["v(vin)"] = np.where(time < 6e-3, 0.505, 0.5)
-    assert cal.settled_after(time, plot, 1e-3, 27.0) * 1e3 == pytest.approx(5.0, abs=0.02)
+    waves["vin"] = np.where(time < 6e-3, 0.505, 0.5)
+    assert settle.settled_after(time, start=1e-3, temp=27.0, **waves) * 1e3 == pytest.approx(5.0, abs=0.02)
     # 1 mV is inside UT ln 1.05 (1.26 mV at 27 C), and inside the 10 mV band on VOUT
-    plot["v(vin)"] = np.full_like(time, 0.5)
-    plot["v(vout)"] = np.where(time < 9e-3, 0.501, 0.5)
-    assert cal.settled_after(time, plot, 1e-3, 27.0) == pytest.approx(0.0)
-    plot["v(vout)"] = np.where(time < 9e-3, 0.502, 0.5)
-    assert cal.settled_after(time, plot, 1e-3, 27.0) * 1e3 == pytest.approx(8.0, abs=0.02)
+    waves["vin"] = np.full_like(time, 0.5)
+    waves["vout"] = np.where(time < 9e-3, 0.501, 0.5)
+    assert settle.settled_after(time, start=1e-3, temp=27.0, **waves) == pytest.approx(0.0)
+    waves["vout"] = np.where(time < 9e-3, 0.502, 0.5)
+    assert settle.settled_after(time, start=1e-3, temp=27.0, **waves) * 1e3 == pytest.approx(8.0, abs=0.02)
 
 
 def test_code_sources_follow_the_bits():

@@ -63,27 +63,57 @@ T {amplifier tail, 1 nA} 1460 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=MA1 W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 230 0 0 {name=l29 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2080 260 0 0 {name=l30 sig_type=std_logic lab=IREP}
-C {lab_pin.sym} 2120 290 0 0 {name=l31 sig_type=std_logic lab=SA1}
+C {lab_pin.sym} 2120 290 0 0 {name=l31 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2120 260 0 0 {name=l32 sig_type=std_logic lab=VSSA}
-T {reference input, W/L 0.5 drops SA low enough for MA2 to saturate at ss_cold} 2160 300 0 0 0.25 0.25 {}
+T {reference input, W/L 0.5 drops TAIL low enough for MA2 to saturate at ss_cold} 2160 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MA2 W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l33 sig_type=std_logic lab=AO}
 C {lab_pin.sym} -20 520 0 0 {name=l34 sig_type=std_logic lab=VTS}
-C {lab_pin.sym} 20 550 0 0 {name=l35 sig_type=std_logic lab=SA2}
+C {lab_pin.sym} 20 550 0 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 520 0 0 {name=l36 sig_type=std_logic lab=VSSA}
-T {VT input} 60 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 520 0 0 {name=MG1 W=8 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 490 0 0 {name=l37 sig_type=std_logic lab=SA1}
-C {lab_pin.sym} 680 520 0 0 {name=l38 sig_type=std_logic lab=SA1}
-C {lab_pin.sym} 720 550 0 0 {name=l39 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 720 520 0 0 {name=l40 sig_type=std_logic lab=VSSA}
-T {diode degeneration, halves the loop gain} 760 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 520 0 0 {name=MG2 W=8 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 490 0 0 {name=l41 sig_type=std_logic lab=SA2}
-C {lab_pin.sym} 1380 520 0 0 {name=l42 sig_type=std_logic lab=SA2}
-C {lab_pin.sym} 1420 550 0 0 {name=l43 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1420 520 0 0 {name=l44 sig_type=std_logic lab=VSSA}
-T {diode degeneration} 1460 560 0 0 0.25 0.25 {}
+T {VT input, no degeneration, so the VT loop settles in about 1 ms and its offset grows half as fast with the code} 60 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 520 0 0 {name=PFD W=240 L=0.5 nf=12 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 550 0 0 {name=l111 sig_type=std_logic lab=FD}
+C {lab_pin.sym} 680 520 0 0 {name=l112 sig_type=std_logic lab=X_F}
+C {lab_pin.sym} 720 490 0 0 {name=l113 sig_type=std_logic lab=IREP}
+C {lab_pin.sym} 720 520 0 0 {name=l114 sig_type=std_logic lab=IREP}
+T {copy of the shunt M4 from the replica top, about half its width: pulls FD up while VT - X_F is within about 100 mV of its bias, so FD falls when the supply ramp leaves X_F near VT} 760 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 520 0 0 {name=MFR1 W=0.42 L=16 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 490 0 0 {name=l115 sig_type=std_logic lab=FD}
+C {lab_pin.sym} 1380 520 0 0 {name=l116 sig_type=std_logic lab=IAMP}
+C {lab_pin.sym} 1420 550 0 0 {name=l117 sig_type=std_logic lab=FR}
+C {lab_pin.sym} 1420 520 0 0 {name=l118 sig_type=std_logic lab=VSSA}
+T {50 pA from FD, two in series, a twentieth of the tail} 1460 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MFR2 W=0.42 L=16 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l119 sig_type=std_logic lab=FR}
+C {lab_pin.sym} -20 1820 0 0 {name=l120 sig_type=std_logic lab=IAMP}
+C {lab_pin.sym} 20 1850 0 0 {name=l121 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 20 1820 0 0 {name=l122 sig_type=std_logic lab=VSSA}
+T {reference stack} 60 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1820 0 0 {name=NFI W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1790 0 0 {name=l123 sig_type=std_logic lab=FDB}
+C {lab_pin.sym} 680 1820 0 0 {name=l124 sig_type=std_logic lab=FD}
+C {lab_pin.sym} 720 1850 0 0 {name=l125 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 720 1820 0 0 {name=l126 sig_type=std_logic lab=VSSA}
+T {inverter} 760 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1820 0 0 {name=PFI W=0.84 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1850 0 0 {name=l127 sig_type=std_logic lab=FDB}
+C {lab_pin.sym} 1380 1820 0 0 {name=l128 sig_type=std_logic lab=FD}
+C {lab_pin.sym} 1420 1790 0 0 {name=l129 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 1420 1820 0 0 {name=l130 sig_type=std_logic lab=VT}
+T {inverter from VT, whose level FD reaches, so it draws no current from IREP or VDDA} 1460 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1820 0 0 {name=MFS W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1790 0 0 {name=l131 sig_type=std_logic lab=X_F}
+C {lab_pin.sym} 2080 1820 0 0 {name=l132 sig_type=std_logic lab=FDB}
+C {lab_pin.sym} 2120 1850 0 0 {name=l133 sig_type=std_logic lab=FK}
+C {lab_pin.sym} 2120 1820 0 0 {name=l134 sig_type=std_logic lab=VSSA}
+T {pulls X_F down while FDB is high} 2160 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MFK W=12 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 0 {name=l135 sig_type=std_logic lab=FK}
+C {lab_pin.sym} -20 2080 0 0 {name=l136 sig_type=std_logic lab=IAMP}
+C {lab_pin.sym} 20 2110 0 0 {name=l137 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 20 2080 0 0 {name=l138 sig_type=std_logic lab=VSSA}
+T {about 50 nA, 50 times the tail's density, takes X_F to its bias in about 1 ms after the ramp instead of the sink's 8 ms} 60 2120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 520 0 0 {name=PA1 W=40 L=2 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 550 0 0 {name=l45 sig_type=std_logic lab=AO}
 C {lab_pin.sym} 2080 520 0 0 {name=l46 sig_type=std_logic lab=AO}
@@ -96,12 +126,12 @@ C {lab_pin.sym} -20 780 0 0 {name=l50 sig_type=std_logic lab=AO}
 C {lab_pin.sym} 20 750 0 0 {name=l51 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 780 0 0 {name=l52 sig_type=std_logic lab=VDDA}
 T {output mirror, 0.5 nA into MD} 60 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 780 0 0 {name=PR1 W=120 L=0.5 nf=6 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 780 0 0 {name=PR1 W=80 L=0.5 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 810 0 0 {name=l53 sig_type=std_logic lab=YR}
 C {lab_pin.sym} 680 780 0 0 {name=l54 sig_type=std_logic lab=YR}
 C {lab_pin.sym} 720 750 0 0 {name=l55 sig_type=std_logic lab=IREP}
 C {lab_pin.sym} 720 780 0 0 {name=l56 sig_type=std_logic lab=IREP}
-T {replica of the FVF shunt at a quarter of its current, same 20 um fingers} 760 820 0 0 0.25 0.25 {}
+T {replica of the FVF shunt at a quarter of its current, same 20 um fingers on a sixth of its width, so VT sits 0.4 nUT above the shunt density match for M4 at ff_hot and the sink at ss_cold} 760 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 780 0 0 {name=PR2 W=0.42 L=16 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 810 0 0 {name=l57 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1380 780 0 0 {name=l58 sig_type=std_logic lab=VSSA}

@@ -81,13 +81,13 @@ C {lab_pin.sym} 2100 490 0 0 {name=l42 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 2100 550 0 0 {name=l43 sig_type=std_logic lab=VSSA}
 T {holds VL} 2160 560 0 0 0.25 0.25 {}
 T {replica transconductor} 0 660 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MGA W=1.5 L=7.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MGA W=3 L=15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l44 sig_type=std_logic lab=DA}
 C {lab_pin.sym} -20 780 0 0 {name=l45 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 20 750 0 0 {name=l46 sig_type=std_logic lab=IOSC}
 C {lab_pin.sym} 20 780 0 0 {name=l47 sig_type=std_logic lab=IOSC}
-T {replica of the FVF follower M3 (W 6 L 15 at I_F): same I/(W/L) at I_F/2, body at the tail. L is halved because the drain charge moved by each gate swap grows with W L} 60 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 780 0 0 {name=MGB W=1.5 L=7.5 nf=1 model=pfet_01v8 spiceprefix=X}
+T {replica of the FVF follower M3 (W 6 L 15 at I_F): same I/(W/L) at I_F/2, body at the tail. The chopper leaves about 0.6 %/mV of the pair offset in f_OSC, so the pair has 45 um2 each: W 1.5 L 7.5 gave -8.3 % in one of 30 samples at ss_cold. Its larger swap charge is part of C_OSC} 60 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 780 0 0 {name=MGB W=3 L=15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 810 0 0 {name=l48 sig_type=std_logic lab=CAP}
 C {lab_pin.sym} 680 780 0 0 {name=l49 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 720 750 0 0 {name=l50 sig_type=std_logic lab=IOSC}
@@ -105,10 +105,10 @@ C {lab_pin.sym} 2080 780 0 0 {name=l57 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 2120 810 0 0 {name=l58 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2120 780 0 0 {name=l59 sig_type=std_logic lab=VSSA}
 T {mirror output} 2160 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=COSC W=3.2 L=3.2 MF=9 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=COSC W=3.12 L=3.12 MF=7 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 0 {name=l60 sig_type=std_logic lab=CAP}
 C {lab_pin.sym} 0 1070 0 0 {name=l61 sig_type=std_logic lab=VSSA}
-T {C_OSC, nine units of 22 fF for I_F of 4.6 nA at code 13, puts f_c / f_OSC at 1/256 at tt. The count scales with I_F} 60 1080 0 0 0.25 0.25 {}
+T {C_OSC, seven units of about 21 fF for I_F of 4.6 nA at code 13. With the capacitance of the node that does not scale, the replica pair's drain and swap charge among it, 3.12 um units put f_c / f_OSC at 1/256 on the extracted core at the three corners} 60 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1040 0 0 {name=MPARK W=0.42 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1010 0 0 {name=l62 sig_type=std_logic lab=CAP}
 C {lab_pin.sym} 680 1040 0 0 {name=l63 sig_type=std_logic lab=ENB}

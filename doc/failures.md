@@ -101,3 +101,21 @@ The rebuilt oscillator was sized for I_F of 3 nA, and the realigned filter runs 
 ## MIM spacing and a floating substrate in the first layout
 
 The first DRC of orrbq_ssf found metal3 tracks 1.2 um from the MIM plates against 1.34 um (capm.11), and a body line 0.14 um from a via2 pad (met2.2). The row gaps are now 4 um and the body line moved. The first extraction of orrbq_fvf put its parasitics on a floating substrate node, since a cell of PMOS devices had no substrate tie, so every drawn cell now has a VSSA tie.
+
+## Start-up of 12.75 ms at ss_cold on the extracted core
+
+On the extracted core the startup bench gave 12.75 ms at ss_cold after the 10 us ramp and 11.62 ms after the 5 ms ramp, and the cal bench 11.40 ms after the hand-over, against 9.5 ms. During the ramp the DAC's gate line starts low, so its legs pour current into VT before the sink conducts, and C2 and C1 carry O_F and X_F up with VT to within 60 mV of VDDA. The shunt M4 is then off, and X_F came down only through the sink near its bias, about 80 mV/ms onto 70 pF. The VT loop's own settling was slow as well: the degenerated pair gave about 4 nS, 32 nS through the 8:1 sink mirror, onto the 170 pF that VT and X_F carry together, a time constant near 5 ms. Three changes were simulated on copies of the signoff decks with the extracted netlist edited:
+
+- A detector from VT (a copy of M4 at W/L 120 with 50 pA from a mirror, an inverter and a 50 nA pull-down on X_F) gave 8.14 and 10.0 ms, and drew its 50 pA from VT past both biquads, 1 % of I_F.
+- The same detector with the degeneration diodes removed gave 8.88 and 8.00 ms, and removing the diodes alone gave 14.1 ms.
+- The detector's copy of M4 moved to the replica top IREP, with its inverter also on IREP, oscillated after the 5 ms ramp: the inverter's crowbar current loaded IREP's 1 nA, which lowered the reference and fired the detector again.
+
+The design keeps the third form with the inverter on VT, whose level FD reaches, and the copy at W 240 so that it still holds FD high at code 31 at ss_cold, where VT sits 70 mV above IREP. The degeneration diodes are gone, which also halves VT's offset above IREP at high codes (VT headroom at ss_cold from 14.5 to 44.5 mV). Without them VT sat 14 mV lower at ff_hot and M4's window fell to 3.00 UT, so the replica PR1 went from six 20 um fingers to four.
+
+## Tracking under mismatch after the start-up changes
+
+With the start-up changes, VT's headroom at ss_cold rose from 14.5 to 44.5 mV, and the DAC leg no longer left saturation at high codes: the filter's own search at ss_cold ended at code 18 instead of 31, and over the 30 samples of the tracking row the cutoff's sigma fell from 2.06 % to 0.70 %. The filter now ran about 2 % faster at a given code against the oscillator, so the calibration ended at 254 to 257 Hz at the three corners (signoff run of the working tree before the C_OSC change). C_OSC went from units of 3.2 um to 3.15 um, after which the 30 samples at ss_cold gave a mean error of -0.31 % and a sigma of 1.73 %, two samples outside 2.5 % (-2.74 % and +7.11 %), and f_OSC's sigma 1.75 %. Sample 1 alone ran 8.3 % slow. The chopper leaves about 0.6 %/mV of the replica pair's offset in f_OSC (the first cut's chopper check), and the pair was W 1.5 L 7.5 um. Rerunning sample 1's deck with the pair at W 3 L 15 um moved its error from -8.3 % to -3.2 % of the nominal f_OSC, and the larger drain and swap charge slowed the nominal by 15 %, which seven units of 3.12 um in C_OSC take back (track decks without mismatch at the three corners).
+
+## Calibration bench CPU with a paced time step
+
+The cal bench holds the 50 ns step for the whole 33.6 ms, though the oscillator runs only from about 2.6 ms to DONE at 13.05 ms. ngspice cannot change the step limit during a transient, so a paced node was tried in place of it: a 1 nF capacitor on a 2 MHz sine gated by OSC_EN, whose truncation error holds the step near 30 ns while the oscillator runs and releases it after DONE. At 1.3 MHz the oscillator ran 0.95 % fast, since its own edges then took steps up to 102 ns; at 2 MHz it ran 0.11 % fast. The whole cal bench at ss_cold took 16.2 CPU minutes against 16.8 with the fixed step, because the oscillator's 10.5 ms then cost more than the 20 ms after DONE saved. It was not kept, and the row stays open.
