@@ -22,67 +22,67 @@ orrbq is a self-tuning fourth-order 250 Hz low-pass filter for the ECG front end
 
 ## Results
 
-Unless a line says otherwise, every figure below comes from `signoff run signoff/orrbq.toml -v` of the second-cut commit on this machine, at the three corners of the locked limits (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with resistors and capacitors high, ff_hot at 1.98 V and 70 C with them low). orrbq_ssf, orrbq_fvf and orrbq_branch run from their extracted layouts (capacitance only), and the DAC, the oscillator and the logic from their schematics, so every figure is from the extracted core with the rest on the schematic. The model is not built yet.
+Unless a line says otherwise, every figure below comes from `signoff run signoff/orrbq.toml -v` of commit 9de5ab3 on this machine, at the three corners of the locked limits (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with resistors and capacitors high, ff_hot at 1.98 V and 70 C with them low). orrbq_ssf, orrbq_fvf and orrbq_branch run from their extracted layouts (capacitance only), and the DAC, the oscillator and the logic from their schematics, so every figure is from the extracted core with the rest on the schematic. The model is not built yet.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Cutoff after calibration (cal) | 237.5 to 262.5 Hz | 252.95 Hz, code 16 | 239.0 Hz, code 20 | 251.56 Hz, code 14 | met |
-| 10 Hz gain less 1 kHz gain (cal) | at least 44 dB | 49.6 dB | 51.5 dB | 49.8 dB | met |
+| Cutoff after calibration (cal) | 237.5 to 262.5 Hz | 249.42 Hz, code 15 | 252.13 Hz, code 19 | 248.03 Hz, code 13 | met |
+| 10 Hz gain less 1 kHz gain (cal) | at least 44 dB | 51.3 dB | 50.1 dB | 51.9 dB | met |
 | DONE after reset release (cal) | at most 15 ms | 13.05 ms | 13.05 ms | 13.05 ms | met |
-| Power after calibration (cal) | at most 40 nW at tt | 25.2 nW | | | met |
-| Branch settled after the hand-over (cal) | at most 9.5 ms | 7.80 ms | 11.40 ms | 7.63 ms | 11.40 msSTATUS |
-| THD, 175 mVpp at 50 Hz (thd) | at most -40 dB | -42.6 dB | -43.0 dB | -46.3 dB | met |
-| HD2, HD3 (thd) | | -44.9, -46.5 dB | -49.9, -44.1 dB | -47.8, -51.8 dB | printed |
-| Noise, 0.5 to 200 Hz (noise) | at most 60 uV | 50.5 uV | 50.1 uV | 55.8 uV | met, stretch of 40 uV missed |
-| Tracking, 30 samples at ss_cold (track) | within 2.5 % | | -6.50 to +1.97 %, 8 outside | | pending |
-| Start-up after the supply ramp (startup) | at most 9.5 ms | 7.61 ms | 12.75 ms | 8.85 ms | pending at ss_cold |
-| Phase margin of the VT loop (loop) | at least 60 deg | 88.5 deg | 100.3 deg | 87.8 deg | met |
-| Least window of the stack (dc) | at least 3 UT | 4.72 UT | 4.60 UT | 3.27 UT | met |
-| Least window, 30 samples (dc) | at least 3 UT | | 3.02 UT or more over ss_cold and ff_hot | | met |
-| VT headroom below VDDA (dc) | at least 10 mV | 330 mV | 14.5 mV | 710 mV | met |
-| VT headroom, 30 samples (dc) | at least 10 mV | | -6.8 mV, 11 of 60 under | | pending |
+| Power after calibration (cal) | at most 40 nW at tt | 25.1 nW | 22.8 nW | 27.7 nW | met |
+| Branch settled after the hand-over (cal) | at most 9.5 ms | 7.09 ms | 7.43 ms | 6.26 ms | met |
+| THD, 175 mVpp at 50 Hz (thd) | at most -40 dB | -42.8 dB | -41.7 dB | -46.6 dB | met |
+| HD2, HD3 (thd) | | -45.1, -46.5 dB | -44.9, -44.7 dB | -48.2, -51.7 dB | printed |
+| Noise, 0.5 to 200 Hz (noise) | at most 60 uV | 45.1 uV | 49.6 uV | 49.8 uV | met, stretch of 40 uV missed |
+| Tracking, 30 samples at ss_cold (track) | within 2.5 % | | -1.47 to +1.83 % | | met |
+| Start-up after the supply ramp (startup) | at most 9.5 ms | 5.05 ms | 8.39 ms | 5.23 ms | met |
+| Phase margin of the VT loop (loop) | at least 60 deg | 83.6 deg | 91.3 deg | 82.3 deg | met |
+| Least window of the stack (dc) | at least 3 UT | 4.61 UT | 4.33 UT | 3.27 UT | met |
+| Least window, 30 samples (dc) | at least 3 UT | | 3.13 UT or more over ss_cold and ff_hot | | met |
+| VT headroom below VDDA (dc) | at least 10 mV | 333 mV | 24.3 mV | 708 mV | met |
+| VT headroom, 30 samples (dc) | at least 10 mV | | 11.2 mV or more | | met |
 | DAC span, I(0)/I(13) and I(31)/I(13) (dac_sweep) | at most 0.70, at least 1.40 | 0.649, 1.486 | 0.649, 1.486 | 0.648, 1.486 | met |
-| VT and VM drift over 100 ms (hold) | at most 10 mV | 0.7 uV | 55 uV | 0.9 uV | met |
+| VT and VM drift over 100 ms (hold) | at most 10 mV | under 0.5 uV | under 0.5 uV | under 0.5 uV | met |
 
-The filter's own five-step search (thd and noise benches) ends at code 15 at tt, 31 at ss_cold and 13 at ff_hot. At ss_cold the extracted core reaches only 245.4 Hz at code 31, because VT's headroom collapses above about code 20 there (schematic runs of the filter at fixed codes gave 230.4 Hz at code 13 and 260.7 Hz at code 31). The trim range has no margin at ss_cold, and this stands in the pending list.
+The filter's own five-step search (thd and noise benches) ends at code 15 at tt, 18 at ss_cold and 13 at ff_hot, with 249.4, 247.2 and 248.0 Hz. The first form of the extracted core ended at code 31 at ss_cold, where VT's headroom collapsed above about code 20; the undegenerated VT amplifier halved VT's rise above its reference with the code, and the search's code 24 now gives 270.4 Hz at ss_cold.
 
-Over the 30 mismatch samples of the tracking row at ss_cold and code 16, f_OSC spans 56.7 to 60.7 kHz (sigma 1.57 %) and the filter's cutoff 219.6 to 238.3 Hz (sigma 2.06 %). A 300-sample run of the filter alone at ss_cold on the schematic (`signoff sim signoff/orrbq.toml filter_ac --corner ss_cold --samples 300`, before the layout keys were added) gave a cutoff sigma of 1.73 %, of which a regression puts 0.14 % on the I1:I2 split and the rest on the DAC leg, which the oscillator shares.
+Over the 30 mismatch samples of the tracking row at ss_cold and code 16, f_OSC spans 59.3 to 61.9 kHz (sigma 0.90 %) and the filter's cutoff 233.1 to 239.7 Hz (sigma 0.70 %), and their ratio lies within -1.47 and +1.83 % of 1/256 (sigma 0.69 %). A 300-sample run of the filter alone at ss_cold on the schematic (`signoff sim signoff/orrbq.toml filter_ac --corner ss_cold --samples 300`, before the layout keys were added) gave a cutoff sigma of 1.73 %, of which a regression puts 0.14 % on the I1:I2 split and the rest on the DAC leg, which the oscillator shares.
 
-The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 16.8 CPU minutes at tt and 17.6 at ff_hot (its `cpu_minutes` figure) against a budget of 10. Before the realigned filter raised I_F to 4.6 nA and before the core was extracted, the rebuilt oscillator gave 9.85 CPU minutes at tt. The ss_cold figures of the cal bench come from `signoff sim signoff/orrbq.toml cal --corner ss_cold` of the same commit with the bench's run extended to 20 ms past DONE, which took 19.4 CPU minutes; the 13 ms run of the sign-off had not settled there.
+The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 17.4, 19.1 and 19.0 CPU minutes at tt, ss_cold and ff_hot (its `cpu_minutes` figure) against a budget of 10, which stands in the pending list. The whole sign-off run took 20.1 minutes on 8 cores, and `.ci/run` on a clean clone of commit 13d9d53, with both configurations, took 1528 s.
 
 ### Supply current by block
 
-From the supply bench (`make supply`), a transient from the supply ramp at code 13 with the oscillator off, averaged over its last 5 ms.
+From the supply bench (`make supply`, commit 9de5ab3), a transient from the supply ramp at code 13 with the oscillator off, averaged over its last 5 ms.
 
 | Supply (nA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DAC, with every current it sources into the branch, replica, amplifier, VCM generator and start-up | 11.56 | 11.29 | 11.79 |
-| core's own supply (VT amplifier's reference input and mirrors, start-up inverter) | 2.00 | 1.94 | 2.05 |
+| DAC, with every current it sources into the branch, replica, amplifier, VCM generator and start-up | 11.56 | 11.30 | 11.79 |
+| core's own supply (VT amplifier's reference input and mirrors, start-up inverter) | 2.04 | 1.99 | 2.08 |
 | oscillator, powered down | 0.051 | 0.039 | 0.122 |
-| total I(VDDA) | 13.61 | 13.27 | 13.97 |
+| total I(VDDA) | 13.65 | 13.33 | 13.99 |
 
 The first cut drew 76.1 nA at ff_hot, 63.8 nA of it into the powered-down oscillator, whose L 0.15 logic leaked.
 
 ### Crossed corners
 
-Each block's shortest bench ran once on the extracted core at five crossed corners (`make crossings`, `benches/crossings.toml`): ss at 1.62 V and 0 C with the passives low (ss_plow), ff at 1.62 V and 70 C with them low (ff_lowv), ff at 1.98 V and 70 C with them high (ff_phigh), sf at 1.62 V and 0 C with them low (sf_cold) and fs at 1.62 V and 70 C with them high (fs_hot).
+Each block's shortest bench ran once on the extracted core at five crossed corners (`make crossings` of commit 9de5ab3, `benches/crossings.toml`): ss at 1.62 V and 0 C with the passives low (ss_plow), ff at 1.62 V and 70 C with them low (ff_lowv), ff at 1.98 V and 70 C with them high (ff_phigh), sf at 1.62 V and 0 C with them low (sf_cold) and fs at 1.62 V and 70 C with them high (fs_hot).
 
 | Figure (bench) | ss_plow | ff_lowv | ff_phigh | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| least window (dc) | 4.60 UT | 3.24 UT | 3.27 UT | 0.08 UT | 0.86 UT |
-| VT headroom (dc) | 14.5 mV | 350 mV | 710 mV | -92 mV | 411 mV |
-| phase margin (loop) | 99.9 deg | 87.9 deg | 88.6 deg | no crossing found | 88.7 deg |
+| least window (dc) | 4.33 UT | 3.24 UT | 3.27 UT | 0.51 UT | 0.84 UT |
+| VT headroom (dc) | 24.3 mV | 349 mV | 708 mV | -23.7 mV | 411 mV |
+| phase margin (loop) | 90.6 deg | 82.5 deg | 84.4 deg | no crossing found | 87.0 deg |
 | I(0)/I(13), I(31)/I(13) (dac_sweep) | 0.649, 1.486 | 0.648, 1.486 | 0.648, 1.486 | 0.652, 1.486 | 0.645, 1.486 |
-| start-up (startup) | 10.3 ms | 7.5 ms | 11.1 ms | 24.9 ms | 10.6 ms |
-| tracking at code 16 (track) | -1.6 % | -0.9 % | -1.5 % | -87 % | -8.6 % |
-| code and cutoff of the filter's search (noise) | 9, 244.2 Hz | 14, 246.0 Hz | 23, 246.9 Hz | 31, 37.0 Hz | 25, 247.5 Hz |
-| noise (noise) | 49.7 uV | 56.2 uV | 56.5 uV | 648 uV | 58.0 uV |
+| start-up (startup) | 7.06 ms | 5.04 ms | 6.58 ms | 25.0 ms | 6.80 ms |
+| tracking at code 16 (track) | +4.6 % | -0.6 % | -6.0 % | -94 % | -9.7 % |
+| code and cutoff of the filter's search (noise) | 9, 246.9 Hz | 14, 249.1 Hz | 23, 249.4 Hz | 31, 16.6 Hz | 25, 247.4 Hz |
+| noise (noise) | 45.3 uV | 50.1 uV | 50.5 uV | 1862 uV | 52.3 uV |
 
-The branch stops working at sf_cold, where VT reaches VDDA and the DAC leg leaves saturation, and at fs_hot the FVF shunt M4 and the source P1 lose their windows. Both cases, and start-up past 9.5 ms at four of the five crossings, stand in the pending list.
+The branch stops working at sf_cold, where VT reaches VDDA and the FVF follower M3 loses its window, and at fs_hot the FVF shunt M4 and the source P1 lose theirs. Start-up now stays within 7.1 ms wherever the branch works. Tracking at code 16 misses 2.5 % at ss_plow, ff_phigh and fs_hot, where the passives sit at the corner opposite the transistors. These cases stand in the pending list.
 
 ### Drawn core
 
-The core's three cells are drawn by one Magic script, `layout/orrbq_core.tcl` (`make layout`, described in `doc/layout.md`), and judged in signoff/orrbq_core.toml: DRC in KLayout's deck and Magic, LVS in netgen and extraction with capacitance only, all clean (`signoff run signoff/orrbq_core.toml --only drc,lvs,pex` of this commit). Their areas are 125,770 um2 for orrbq_ssf, 158,970 um2 for orrbq_fvf and 223,990 um2 for orrbq_branch, 0.51 mm2 in all, most of it the MIM arrays. The noise of the extracted core at the code that the filter's own search finds (`signoff sim signoff/orrbq_core.toml core_noise`) is 50.5, 50.1 and 55.8 uV at tt, ss_cold and ff_hot, against 60 uV.
+The core's three cells are drawn by one Magic script, `layout/orrbq_core.tcl` (`make layout`, described in `doc/layout.md`), and judged in signoff/orrbq_core.toml: DRC in KLayout's deck and Magic, LVS in netgen and extraction with capacitance only, all clean (`signoff run signoff/orrbq_core.toml` of commit 9de5ab3, SIGNOFF PASS). Their areas are 125,770 um2 for orrbq_ssf, 158,970 um2 for orrbq_fvf and 245,290 um2 for orrbq_branch, 0.53 mm2 in all, most of it the MIM arrays. The noise of the extracted core at the code that the filter's own search finds (bench core_noise of the same run) is 45.1, 49.6 and 49.8 uV at tt, ss_cold and ff_hot, against 60 uV.
 
 ![The three drawn cells](doc/layout.png)
 

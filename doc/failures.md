@@ -110,11 +110,11 @@ On the extracted core the startup bench gave 12.75 ms at ss_cold after the 10 us
 - The same detector with the degeneration diodes removed gave 8.88 and 8.00 ms, and removing the diodes alone gave 14.1 ms.
 - The detector's copy of M4 moved to the replica top IREP, with its inverter also on IREP, oscillated after the 5 ms ramp: the inverter's crowbar current loaded IREP's 1 nA, which lowered the reference and fired the detector again.
 
-The design keeps the third form with the inverter on VT, whose level FD reaches, and the copy at W 240 so that it still holds FD high at code 31 at ss_cold, where VT sits 70 mV above IREP. The degeneration diodes are gone, which also halves VT's offset above IREP at high codes (VT headroom at ss_cold from 14.5 to 44.5 mV). Without them VT sat 14 mV lower at ff_hot and M4's window fell to 3.00 UT, so the replica PR1 went from six 20 um fingers to four.
+The design keeps the third form with the inverter on VT, whose level FD reaches, and the copy at W 240 so that it still holds FD high at code 31 at ss_cold, where VT sits 70 mV above IREP. The degeneration diodes are gone, which also halves VT's offset above IREP at high codes (VT headroom at ss_cold from 14.5 to 44.5 mV). Without them VT sat 14 mV lower at ff_hot and M4's window fell to 3.00 UT, so the replica PR1 went from six 20 um fingers to four, which leaves 3.51 UT for M4 at ff_hot and 24.3 mV of VT headroom at ss_cold. The startup row then gave 5.05, 8.39 and 5.23 ms at tt, ss_cold and ff_hot, and the hand-over 7.09, 7.43 and 6.26 ms (signoff run of commit 9de5ab3).
 
 ## Tracking under mismatch after the start-up changes
 
-With the start-up changes, VT's headroom at ss_cold rose from 14.5 to 44.5 mV, and the DAC leg no longer left saturation at high codes: the filter's own search at ss_cold ended at code 18 instead of 31, and over the 30 samples of the tracking row the cutoff's sigma fell from 2.06 % to 0.70 %. The filter now ran about 2 % faster at a given code against the oscillator, so the calibration ended at 254 to 257 Hz at the three corners (signoff run of the working tree before the C_OSC change). C_OSC went from units of 3.2 um to 3.15 um, after which the 30 samples at ss_cold gave a mean error of -0.31 % and a sigma of 1.73 %, two samples outside 2.5 % (-2.74 % and +7.11 %), and f_OSC's sigma 1.75 %. Sample 1 alone ran 8.3 % slow. The chopper leaves about 0.6 %/mV of the replica pair's offset in f_OSC (the first cut's chopper check), and the pair was W 1.5 L 7.5 um. Rerunning sample 1's deck with the pair at W 3 L 15 um moved its error from -8.3 % to -3.2 % of the nominal f_OSC, and the larger drain and swap charge slowed the nominal by 15 %, which seven units of 3.12 um in C_OSC take back (track decks without mismatch at the three corners).
+With the start-up changes, VT's headroom at ss_cold rose from 14.5 to 44.5 mV, and the DAC leg no longer left saturation at high codes: the filter's own search at ss_cold ended at code 18 instead of 31, and over the 30 samples of the tracking row the cutoff's sigma fell from 2.06 % to 0.70 %. The filter now ran about 2 % faster at a given code against the oscillator, so the calibration ended at 254 to 257 Hz at the three corners (signoff run of the working tree before the C_OSC change). C_OSC went from units of 3.2 um to 3.15 um, after which the 30 samples at ss_cold gave a mean error of -0.31 % and a sigma of 1.73 %, two samples outside 2.5 % (-2.74 % and +7.11 %), and f_OSC's sigma 1.75 %. Sample 1 alone ran 8.3 % slow. The chopper leaves about 0.6 %/mV of the replica pair's offset in f_OSC (the first cut's chopper check), and the pair was W 1.5 L 7.5 um. Rerunning sample 1's deck with the pair at W 3 L 15 um moved its error from -8.3 % to -3.2 % of the nominal f_OSC, and the larger drain and swap charge slowed the nominal by 15 %, which seven units of 3.12 um in C_OSC take back (track decks without mismatch at the three corners). The tracking row then gave -1.47 to +1.83 % over the 30 samples, sigma 0.69 %, with f_OSC's sigma at 0.90 % (signoff run of commit 9de5ab3).
 
 ## Calibration bench CPU with a paced time step
 

@@ -1,6 +1,6 @@
 # Design review results
 
-Each finding of the design review (`doc/design_review.rst`) with the test or run that covers it and its result. The rows down to R2-4 give the first cut's results, from schematic simulations in `signoff run signoff/orrbq.toml` of that commit. The rows from R1 on give the second cut's, from `signoff run signoff/orrbq.toml -v` of its commit, with orrbq_ssf, orrbq_fvf and orrbq_branch from their extracted layouts and the rest on the schematic, unless the row says otherwise.
+Each finding of the design review (`doc/design_review.rst`) with the test or run that covers it and its result. The rows down to R2-4 give the first cut's results, from schematic simulations in `signoff run signoff/orrbq.toml` of that commit. The rows from R1 on give the second cut's, from `signoff run signoff/orrbq.toml -v` of commit 9de5ab3, with orrbq_ssf, orrbq_fvf and orrbq_branch from their extracted layouts and the rest on the schematic, unless the row says otherwise.
 
 | Finding | Test or run | Result in this cut |
 |---|---|---|
@@ -18,15 +18,15 @@ Each finding of the design review (`doc/design_review.rst`) with the test or run
 | R2-2 hand-over | cal bench, row handover | met: 6.1, 7.8 and 5.4 ms at tt, ss_cold and ff_hot |
 | R2-3 SSF source gate | dc bench at every corner | met with the gates at VSSA: window_p1 at least 3.09 UT |
 | R2-4 EN re-rise | Icarus case with EN low and high again after DONE | met in the Icarus case; the logic bench around the model is not built yet |
-| R1, V1 THD | thd bench at every corner, HD2 and HD3 printed | met: -42.6, -43.0 and -46.3 dB at tt, ss_cold and ff_hot; HD2 -44.9, -49.9 and -47.8 dB, HD3 -46.5, -44.1 and -51.8 dB |
+| R1, V1 THD | thd bench at every corner, HD2 and HD3 printed | met: -42.8, -41.7 and -46.6 dB at tt, ss_cold and ff_hot; HD2 -45.1, -44.9 and -48.2 dB, HD3 -46.5, -44.7 and -51.7 dB |
 | R2, V3 split | filter_ac bench, 300 samples at ss_cold (schematic, before the layout keys) | cutoff sigma 1.73 %, 0.14 % of it from the I1:I2 split, the rest from the DAC leg |
-| R3 oscillator under mismatch | tracking row, 30 samples at ss_cold | no sample stalls; f_OSC sigma 1.57 %, but the ratio lies from -6.50 % to +1.97 % and 8 samples miss 2.5 %. Pending |
-| R4 tracking over codes | track_ends record | run on the schematic with the first cut's filter only (-4.6 % and +0.7 % at tt, -4.1 % and -11.3 % at ss_cold, -7.1 % and -0.8 % at ff_hot, codes 0 and 31). Not run on this cut. Pending |
-| R5 start-up | startup row at every corner | unmet at ss_cold: 12.75 ms (7.61 at tt, 8.85 at ff_hot), with follower currents read from their gate and source voltages. Pending |
+| R3 oscillator under mismatch | tracking row, 30 samples at ss_cold | met: no sample stalls, the ratio lies from -1.47 % to +1.83 % (sigma 0.69 %), f_OSC sigma 0.90 % with the replica pair at 45 um2 a device |
+| R4 tracking over codes | track_ends record (`make track-ends`) | unmet: codes 0 and 31 give -4.67 % and +2.54 % at tt, -4.32 % and -10.35 % at ss_cold, -5.60 % and +3.12 % at ff_hot. Pending |
+| R5 start-up | startup row at every corner | met: 5.05, 8.39 and 5.23 ms at tt, ss_cold and ff_hot, with the X_F pull-down and the undegenerated VT amplifier |
 | R6 supply at ff_hot | supply bench by block | met: 13.97 nA at ff_hot against 13.61 nA at tt, the powered-down oscillator 0.12 nA |
 | R7 schematic writer | read at review | the generator, its sources and its test are removed |
-| R8 cal CPU | cal bench's cpu_minutes | unmet: 16.8 at tt and 17.6 at ff_hot against 10. Pending |
-| R9 noise | noise row at every corner | met: 50.5, 50.1 and 55.8 uV; stretch 40 uV missed |
-| V2 stopband | stopband row at every corner | met at tt and ff_hot: 49.6 and 49.8 dB |
-| V4 trim range | dac_sweep rows, crossings record | met: 0.649 and 1.486. At ss_cold the filter's search ends at code 31 on the extracted core. Pending |
-| V5 FVF window | dc bench at every corner and over 30 samples | met: least window 3.27 UT nominal and 3.02 UT over the samples at ff_hot. VT's headroom at ss_cold is 14.5 mV nominal and under 10 mV in 11 of 60 samples. Pending |
+| R8 cal CPU | cal bench's cpu_minutes | unmet: 17.4, 19.1 and 19.0 at tt, ss_cold and ff_hot against 10. Pending |
+| R9 noise | noise row at every corner | met: 45.1, 49.6 and 49.8 uV; stretch 40 uV missed |
+| V2 stopband | stopband row at every corner | met: 51.3, 50.1 and 51.9 dB at the calibrated codes |
+| V4 trim range | dac_sweep rows, crossings record | met: 0.648 to 0.649 and 1.486. The filter's search at ss_cold ends at code 18, and code 24 gives 270.4 Hz there |
+| V5 FVF window | dc bench at every corner and over 30 samples | met: least window 3.27 UT nominal and 3.13 UT over the samples at ff_hot. VT's headroom at ss_cold is 24.3 mV nominal and 11.2 mV at least over 30 samples |
