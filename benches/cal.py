@@ -80,8 +80,7 @@ def bench(setting, reset_at=10e-6):
     current = -np.real(plot["i(vdda)"])
     average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
-    waves = {key: np.real(plot[name]) for key, name in SETTLE.items()}
-    handover = settle.settled_after(time, start=done, temp=setting.temp, **waves)
+    handover = settle.settled_in(plot, SETTLE, done, setting.temp)
     if time[-1] - done - handover < POWER_WINDOW:
         raise common.BenchError(f"the branch had not settled {(time[-1] - done) * 1e3:.1f} ms after DONE")
 

@@ -24,3 +24,9 @@ def settled_after(time, vin, vm, o_s, vout, start, temp):
     late = max([start] + [last_outside(time, wave, NODE_BAND) for wave in (vm, o_s, vout)]
                + [last_outside(time, follower_m1, band), last_outside(time, vout - o_s, band)])
     return late - start
+
+
+def settled_in(plot, names, start, temp):
+    """settled_after on a plot, with names mapping vin, vm, o_s and vout to its vectors."""
+    waves = {key: np.real(plot[name]) for key, name in names.items()}
+    return settled_after(np.real(plot.scale), start=start, temp=temp, **waves)

@@ -1,7 +1,5 @@
 """Start-up: shared branch and both biquads settled after supply ramps of 10 us and 5 ms, at code 13
 with the oscillator off, timed from the end of each ramp."""
-import numpy as np
-
 from . import common, settle
 
 # one copy of the IP per ramp, at code 13 (bits 0, 2 and 3 tied to the ramped supply)
@@ -38,11 +36,7 @@ def bench(setting):
     body = "".join(COPY.format(c=copy, ramp=f"{ramp:g}") for copy, ramp in RAMPS.items())
     common.run(setting, "startup", common.deck(setting, "startup", body, control))
     plot = common.plots(setting, "startup.raw")[0]
-    time = np.real(plot.scale)
-    settled = {}
-    for copy, ramp in RAMPS.items():
-        waves = {key: np.real(plot[name]) for key, name in nodes[copy].items()}
-        settled[copy] = settle.settled_after(time, start=ramp, temp=setting.temp, **waves)
+    settled = {copy: settle.settled_in(plot, nodes[copy], ramp, setting.temp) for copy, ramp in RAMPS.items()}
     common.report({"settle_fast_ms": settled["a"] * 1e3, "settle_slow_ms": settled["b"] * 1e3,
                    "t_settle_ms": max(settled.values()) * 1e3})
 

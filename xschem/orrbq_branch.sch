@@ -113,7 +113,7 @@ C {lab_pin.sym} 20 2050 0 0 {name=l135 sig_type=std_logic lab=FK}
 C {lab_pin.sym} -20 2080 0 0 {name=l136 sig_type=std_logic lab=IAMP}
 C {lab_pin.sym} 20 2110 0 0 {name=l137 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 2080 0 0 {name=l138 sig_type=std_logic lab=VSSA}
-T {about 50 nA, 50 times the tail's density, takes X_F to its bias in about 1 ms after the ramp instead of the sink's 8 ms} 60 2120 0 0 0.25 0.25 {}
+T {about 50 nA, 48 times the W/L of the tail's mirror input, so X_F falls at about 0.7 V/ms onto its 70 pF against the sink's 80 mV/ms} 60 2120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 520 0 0 {name=PA1 W=40 L=2 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 550 0 0 {name=l45 sig_type=std_logic lab=AO}
 C {lab_pin.sym} 2080 520 0 0 {name=l46 sig_type=std_logic lab=AO}

@@ -108,7 +108,7 @@ T {mirror output} 2160 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=COSC W=3.12 L=3.12 MF=7 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 0 {name=l60 sig_type=std_logic lab=CAP}
 C {lab_pin.sym} 0 1070 0 0 {name=l61 sig_type=std_logic lab=VSSA}
-T {C_OSC, seven units of about 21 fF for I_F of 4.6 nA at code 13. With the capacitance of the node that does not scale, the replica pair's drain and swap charge among it, 3.12 um units put f_c / f_OSC at 1/256 on the extracted core at the three corners} 60 1080 0 0 0.25 0.25 {}
+T {C_OSC, seven units of about 21 fF for I_F of 4.6 nA at code 13. With the capacitance of the node that does not scale, the replica pair's drain and swap charge among it, 3.12 um units put f_c / f_OSC within 1 % of 1/256 on the extracted core at the three corners (cal bench) and the mean of 30 samples at ss_cold at -0.55 % (track bench)} 60 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1040 0 0 {name=MPARK W=0.42 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1010 0 0 {name=l62 sig_type=std_logic lab=CAP}
 C {lab_pin.sym} 680 1040 0 0 {name=l63 sig_type=std_logic lab=ENB}
