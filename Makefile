@@ -7,7 +7,7 @@ DRAWN := orrbq_ssf orrbq_fvf orrbq_branch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all build netlist layout picture rtl cal test sections osc-sweep early-en track-ends crossings supply clean
-CROSSINGS := ss_plow,ff_lowv,ff_phigh,sf_cold,fs_hot
+CROSSINGS := ss_plow,ff_lowv,ff_phigh,sf_cold,fs_hot,ss_hot,ff_cold
 
 all: cal
 

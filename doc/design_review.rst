@@ -105,8 +105,8 @@ The plan was reviewed twice before and during the first cut, and the first cut a
    * - R4
      - Tracking drifts to -12 % at code 31 at ss_cold, the replica pair in deep weak inversion.
      - medium
-     - Replica pair at the FVF follower's I/(W/L), body at its tail.
-     - track_ends record at codes 0 and 31
+     - Replica pair at the FVF follower's I/(W/L), body at its tail. Open: three replica sizes, one with a chopped fast mirror, left codes 0 and 31 4 to 11 % under code 16 at ss_cold, and without the mirror's lag the PMOS replica drifts against the filter over process and temperature (doc/failures.md).
+     - track_ends record at codes 0 and 31; crossings record
    * - R5
      - Start-up takes 10.8 ms at ss_cold.
      - high
@@ -125,7 +125,7 @@ The plan was reviewed twice before and during the first cut, and the first cut a
    * - R8
      - The cal bench takes 13 to 16 CPU minutes a corner against 10.
      - medium
-     - Lighter oscillator. A step paced by OSC_EN was tried and saved 4 % (doc/failures.md). Open.
+     - Open. The 50 ns step limit sets nine tenths of the time points and the cost is the whole IP evaluated at each. A paced step saved 4 %, looser tolerances at most 21 % within 0.4 % of f_OSC, and lighter oscillators nothing (doc/failures.md).
      - cal bench's cpu_minutes in the README
    * - R9
      - Noise margin at ff_hot is 10 %.

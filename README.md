@@ -43,12 +43,15 @@ Unless a line says otherwise, every figure below comes from `signoff run signoff
 | VT headroom, 30 samples (dc) | at least 10 mV | | 11.2 mV or more | | met |
 | DAC span, I(0)/I(13) and I(31)/I(13) (dac_sweep) | at most 0.70, at least 1.40 | 0.649, 1.486 | 0.649, 1.486 | 0.648, 1.486 | met |
 | VT and VM drift over 100 ms (hold) | at most 10 mV | under 0.5 uV | under 0.5 uV | under 0.5 uV | met |
+| Tracking at codes 0 and 31 without mismatch (`make track-ends`) | within 1 % | -4.67, +2.54 % | -4.32, -10.35 % | -5.60, +3.12 % | missed, pending |
+| VCM (dc) | 0.55 to 0.80 V | 0.808 V | 0.924 V | 0.646 V | missed, pending |
+| Cal bench CPU (cal) | at most 10 minutes | 17.4 | 19.1 | 19.0 | missed, pending |
 
 The filter's own five-step search (thd and noise benches) ends at code 15 at tt, 18 at ss_cold and 13 at ff_hot, with 249.4, 247.2 and 248.0 Hz. The first form of the extracted core ended at code 31 at ss_cold, where VT's headroom collapsed above about code 20; the undegenerated VT amplifier halved VT's rise above its reference with the code, and the search's code 24 now gives 270.4 Hz at ss_cold.
 
 Over the 30 mismatch samples of the tracking row at ss_cold and code 16, f_OSC spans 59.3 to 61.9 kHz (sigma 0.90 %) and the filter's cutoff 233.1 to 239.7 Hz (sigma 0.70 %), and their ratio lies within -1.47 and +1.83 % of 1/256 (sigma 0.69 %). A 300-sample run of the filter alone at ss_cold on the schematic (`signoff sim signoff/orrbq.toml filter_ac --corner ss_cold --samples 300`, before the layout keys were added) gave a cutoff sigma of 1.73 %, of which a regression puts 0.14 % on the I1:I2 split and the rest on the DAC leg, which the oscillator shares.
 
-The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 17.4, 19.1 and 19.0 CPU minutes at tt, ss_cold and ff_hot (its `cpu_minutes` figure) against a budget of 10, which stands in the pending list. The whole sign-off run took 20.1 minutes on 8 cores, and `.ci/run` on a clean clone of commit 13d9d53, with both configurations, took 1528 s.
+The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 17.4, 19.1 and 19.0 CPU minutes at tt, ss_cold and ff_hot (its `cpu_minutes` figure) against a budget of 10, which stands in the pending list. The whole sign-off run took 20.1 minutes on 8 cores, and `.ci/run` on a clean clone of commit 28f146d, with both configurations, took 1305 s.
 
 ### Supply current by block
 
@@ -65,20 +68,20 @@ The first cut drew 76.1 nA at ff_hot, 63.8 nA of it into the powered-down oscill
 
 ### Crossed corners
 
-Each block's shortest bench ran once on the extracted core at five crossed corners (`make crossings` of commit 9de5ab3, `benches/crossings.toml`): ss at 1.62 V and 0 C with the passives low (ss_plow), ff at 1.62 V and 70 C with them low (ff_lowv), ff at 1.98 V and 70 C with them high (ff_phigh), sf at 1.62 V and 0 C with them low (sf_cold) and fs at 1.62 V and 70 C with them high (fs_hot).
+Each block's shortest bench ran once on the extracted core at five crossed corners (`make crossings` of commit 9de5ab3, `benches/crossings.toml`): ss at 1.62 V and 0 C with the passives low (ss_plow), ff at 1.62 V and 70 C with them low (ff_lowv), ff at 1.98 V and 70 C with them high (ff_phigh), sf at 1.62 V and 0 C with them low (sf_cold) and fs at 1.62 V and 70 C with them high (fs_hot). Two more corners, ss at 1.62 V and 70 C with the passives high (ss_hot) and ff at 1.98 V and 0 C with them low (ff_cold), ran through the same benches on the working tree of commit 28f146d, whose circuit is that of 9de5ab3 (`signoff sim benches/crossings.toml dc loop dac_sweep startup track noise --corner ss_hot,ff_cold --samples 0`).
 
-| Figure (bench) | ss_plow | ff_lowv | ff_phigh | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| least window (dc) | 4.33 UT | 3.24 UT | 3.27 UT | 0.51 UT | 0.84 UT |
-| VT headroom (dc) | 24.3 mV | 349 mV | 708 mV | -23.7 mV | 411 mV |
-| phase margin (loop) | 90.6 deg | 82.5 deg | 84.4 deg | no crossing found | 87.0 deg |
-| I(0)/I(13), I(31)/I(13) (dac_sweep) | 0.649, 1.486 | 0.648, 1.486 | 0.648, 1.486 | 0.652, 1.486 | 0.645, 1.486 |
-| start-up (startup) | 7.06 ms | 5.04 ms | 6.58 ms | 25.0 ms | 6.80 ms |
-| tracking at code 16 (track) | +4.6 % | -0.6 % | -6.0 % | -94 % | -9.7 % |
-| code and cutoff of the filter's search (noise) | 9, 246.9 Hz | 14, 249.1 Hz | 23, 249.4 Hz | 31, 16.6 Hz | 25, 247.4 Hz |
-| noise (noise) | 45.3 uV | 50.1 uV | 50.5 uV | 1862 uV | 52.3 uV |
+| Figure (bench) | ss_plow | ff_lowv | ff_phigh | sf_cold | fs_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| least window (dc) | 4.33 UT | 3.24 UT | 3.27 UT | 0.51 UT | 0.84 UT | 3.09 UT | 4.68 UT |
+| VT headroom (dc) | 24.3 mV | 349 mV | 708 mV | -23.7 mV | 411 mV | 283 mV | 426 mV |
+| phase margin (loop) | 90.6 deg | 82.5 deg | 84.4 deg | no crossing found | 87.0 deg | 84.8 deg | 82.0 deg |
+| I(0)/I(13), I(31)/I(13) (dac_sweep) | 0.649, 1.486 | 0.648, 1.486 | 0.648, 1.486 | 0.652, 1.486 | 0.645, 1.486 | 0.649, 1.486 | 0.648, 1.486 |
+| start-up (startup) | 7.06 ms | 5.04 ms | 6.58 ms | 25.0 ms | 6.80 ms | 8.62 ms | 4.06 ms |
+| tracking at code 16 (track) | +4.6 % | -0.6 % | -6.0 % | -94 % | -9.7 % | -7.4 % | +6.9 % |
+| code and cutoff of the filter's search (noise) | 9, 246.9 Hz | 14, 249.1 Hz | 23, 249.4 Hz | 31, 16.6 Hz | 25, 247.4 Hz | 24, 245.2 Hz | 8, 249.8 Hz |
+| noise (noise) | 45.3 uV | 50.1 uV | 50.5 uV | 1862 uV | 52.3 uV | 52.6 uV | 40.7 uV |
 
-The branch stops working at sf_cold, where VT reaches VDDA and the FVF follower M3 loses its window, and at fs_hot the FVF shunt M4 and the source P1 lose theirs. Start-up now stays within 7.1 ms wherever the branch works. Tracking at code 16 misses 2.5 % at ss_plow, ff_phigh and fs_hot, where the passives sit at the corner opposite the transistors. These cases stand in the pending list.
+The branch stops working at sf_cold, where VT reaches VDDA and the FVF follower M3 loses its window, and at fs_hot the FVF shunt M4 and the source P1 lose theirs. Start-up stays within 8.7 ms wherever the branch works. Tracking at code 16 misses 2.5 % at ss_plow, ff_phigh and fs_hot, where the MIM corner moves the cutoff more than f_OSC, and at ss_hot and ff_cold, where the PMOS replica drifts against the filter with temperature. From the track bench alone, a calibration at ss_hot would end near 232 Hz. No cal run at that corner has checked it. doc/failures.md gives the cause and three changes that were tried. These cases stand in the pending list.
 
 ### Drawn core
 

@@ -119,3 +119,38 @@ With the start-up changes, VT's headroom at ss_cold rose from 14.5 to 44.5 mV, a
 ## Calibration bench CPU with a paced time step
 
 The cal bench holds the 50 ns step for the whole 33.6 ms, though the oscillator runs only from about 2.6 ms to DONE at 13.05 ms. ngspice cannot change the step limit during a transient, so a paced node was tried in place of it: a 1 nF capacitor on a 2 MHz sine gated by OSC_EN, whose truncation error holds the step near 30 ns while the oscillator runs and releases it after DONE. At 1.3 MHz the oscillator ran 0.95 % fast, since its own edges then took steps up to 102 ns; at 2 MHz it ran 0.11 % fast. The whole cal bench at ss_cold took 16.2 CPU minutes against 16.8 with the fixed step, because the oscillator's 10.5 ms then cost more than the 20 ms after DONE saved. It was not kept, and the row stays open.
+
+## Tracking at the passive corners
+
+Tracking at code 16 missed 2.5 % at ss_plow (+4.6 %) and ff_phigh (-6.0 %) in `make crossings`. The track bench at ss, 1.62 V and 0 C with the resistors and capacitors set apart gave -0.82 % with the resistors low and the capacitors high, and +5.05 % with the resistors high and the capacitors low, so the capacitor corner does it. Between the two the cutoff rose 24.6 % and f_OSC only 17.6 % (72,007 Hz against 61,221 Hz). The oscillator's period is not all C_OSC over gm. The mirror MLA and MLB (W 2 L 8 um) must move its gate each time the chopper swaps the pair's currents, and that lag scales with gate capacitance and not with the MIM corner. Removing it (the first change below) raised f_OSC by 28 to 34 %, so it is about a quarter of the period.
+
+Three changes were simulated on copies of the track bench's decks (`signoff sim` of commit 28f146d with `--samples 0`, extracted core, oscillator on its schematic with the devices edited in the deck):
+
+- The mirror at W 1 L 1 um made f_OSC follow 95 % of the cutoff's move between the two capacitor corners. Its gain error would enter f_OSC to first order, so it was not run under mismatch.
+- The same mirror chopped with the pair by Q (four W 0.42 L 0.15 um switches) and C_OSC of ten units gave +0.15 % and -0.50 % at the two capacitor corners, but -2.12 % at tt, +0.20 % at ss_cold and -7.57 % at ff_hot.
+- The chopped mirror with 200 fF of MIM on DA, so that its lag follows the MIM corner too, left 0.05 % between the capacitor corners, and ff_hot 6.7 % under ss_cold.
+
+The mirror's lag is what balanced tt, ss_cold and ff_hot. It follows the NMOS gm of the mirror, while the ramp follows the PMOS pair, and the cutoff follows the geometric mean of the NMOS and PMOS followers. Without the lag the PMOS replica alone drifts against the filter over process and temperature. The same drift shows in the unchanged design at ss and 70 C (-7.4 %) and ff and 0 C (+6.9 %), against +1.9 % and -4.5 % at tt and 0 C and 70 C. A replica that copies both follower types is a change of the oscillator's structure and is left for the next cut. The crossings stay listed.
+
+## Tracking at codes 0 and 31
+
+Without mismatch the track bench at ss_cold gives -4.32, -1.35 and -10.34 % at codes 0, 16 and 31. Over the codes f_OSC rises 2.07 times (as I^0.88) and the cutoff 1.94 times (as I^0.8), because the replica pair (W 3 L 15 um, 11.5 nA a square) sits deeper in weak inversion than the SSF follower. Three replicas were simulated on copies of the track bench's decks, as for the passive corners:
+
+- Pair W 1.5 L 20 um: -6.26, -1.94 and -7.67 % at codes 0, 16 and 31, with -3.17 % at tt and -0.68 % at ff_hot. The span from code 0 to 31 fell from 6.0 % to 1.4 %, and both ends still lie 4 to 6 % under code 16.
+- Pair W 1 L 20 um: -11.29, -7.39 and -12.80 %. f_OSC rose 6 % against W 1.5 L 20 um, where a denser pair should lower it, so the period depends on more than the pair's gm.
+- Pair W 1.5 L 20 um with the chopped W 1 L 1 um mirror and ten units of C_OSC: -4.47, -0.85 and -7.35 %, but -7.23 % at ff_hot.
+
+The ends fall under the middle because the comparator's delay, whose bias does not follow the code, is a smaller part of the period at code 0, and because the replica's inversion level departs from the follower's at code 31. Neither change met 1 %, and each needs the 30-sample run again, so the design keeps the pair at W 3 L 15 um and the row stays open.
+
+## Calibration bench CPU, step count
+
+The track deck at tt (3 ms at the 50 ns step, schematic oscillator) accepts 67,863 time points, 60,000 of which the step limit sets, and spends 93 of its 128 s evaluating devices (`rusage all`). The cost is the whole IP evaluated at each step, not the oscillator's own edges. Two further attempts were measured on that deck:
+
+- Tolerances: reltol 1e-2 took the analysis time from 113 to 89 s and moved f_OSC by +0.38 %. A 100 ns step took 77 s and moved it by +1.17 %. Trapezoidal integration took 127 s (-0.12 %), and a 100 ns step with trtol 0.3 took 147 s (-0.43 %).
+- A lighter oscillator: the replica pair at W 1.5 L 20 or W 1 L 20 um took 130 and 131 s of CPU against 132 s, and the chopped mirror 171 s.
+
+No setting saves 40 % while holding f_OSC within 0.1 %, and the oscillator's size does not set the step count. The row stays open with 17.4 to 19.1 CPU minutes a corner. CI's whole run stays near 22 minutes on 8 cores.
+
+## VCM above the preamplifier's range
+
+The dc bench gives VCM 0.808, 0.924 and 0.646 V at tt, ss_cold and ff_hot (extracted core), a span of 0.278 V against the 0.25 V from 0.55 to 0.80 V. VCM is the VGS of the follower's copy MC1 on the VGS of MC2, so it moves with two NMOS thresholds. MC2 at twice its width gave 0.777, 0.896 and 0.611 V and took M2's window at ff_hot from 3.27 to 2.30 UT. A shift cannot close both ends, since the window at ff_hot has 0.27 UT to spare and ss_cold needs 124 mV less. MC2 as one W 1 L 20 um device, nearer moderate inversion where VGS falls less with temperature, narrowed the span to 0.222 V (1.169, 1.073 and 0.946 V at ss_cold, tt and ff_hot), but lifted O_S with it and left M1's window at -2.7 UT at ss_cold. With M2 held at 3 UT, VCM can fall to about 0.75 V at ss_cold and no lower than 0.646 V at ff_hot, and if the follower's own VGS takes about half of today's span (an estimate, not a run), O_S has only about 15 mV to move between the two corners. O_S then needs a reference near 0.23 V that holds within about 8 mV over process and temperature, a new block in the drawn branch, and the item stays listed.

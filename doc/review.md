@@ -21,11 +21,11 @@ Each finding of the design review (`doc/design_review.rst`) with the test or run
 | R1, V1 THD | thd bench at every corner, HD2 and HD3 printed | met: -42.8, -41.7 and -46.6 dB at tt, ss_cold and ff_hot; HD2 -45.1, -44.9 and -48.2 dB, HD3 -46.5, -44.7 and -51.7 dB |
 | R2, V3 split | filter_ac bench, 300 samples at ss_cold (schematic, before the layout keys) | cutoff sigma 1.73 %, 0.14 % of it from the I1:I2 split, the rest from the DAC leg |
 | R3 oscillator under mismatch | tracking row, 30 samples at ss_cold | met: no sample stalls, the ratio lies from -1.47 % to +1.83 % (sigma 0.69 %), f_OSC sigma 0.90 % with the replica pair at 45 um2 a device |
-| R4 tracking over codes | track_ends record (`make track-ends`) | unmet: codes 0 and 31 give -4.67 % and +2.54 % at tt, -4.32 % and -10.35 % at ss_cold, -5.60 % and +3.12 % at ff_hot. Pending |
+| R4 tracking over codes | track_ends record (`make track-ends`) | unmet: codes 0 and 31 give -4.67 % and +2.54 % at tt, -4.32 % and -10.35 % at ss_cold, -5.60 % and +3.12 % at ff_hot. Three replica changes failed (doc/failures.md). Pending |
 | R5 start-up | startup row at every corner | met: 5.05, 8.39 and 5.23 ms at tt, ss_cold and ff_hot, with the X_F pull-down and the undegenerated VT amplifier |
 | R6 supply at ff_hot | supply bench by block | met: 13.97 nA at ff_hot against 13.61 nA at tt, the powered-down oscillator 0.12 nA |
 | R7 schematic writer | read at review | the generator, its sources and its test are removed |
-| R8 cal CPU | cal bench's cpu_minutes | unmet: 17.4, 19.1 and 19.0 at tt, ss_cold and ff_hot against 10. Pending |
+| R8 cal CPU | cal bench's cpu_minutes | unmet: 17.4, 19.1 and 19.0 at tt, ss_cold and ff_hot against 10. A paced step, looser tolerances and lighter oscillators failed (doc/failures.md). Pending |
 | R9 noise | noise row at every corner | met: 45.1, 49.6 and 49.8 uV; stretch 40 uV missed |
 | V2 stopband | stopband row at every corner | met: 51.3, 50.1 and 51.9 dB at the calibrated codes |
 | V4 trim range | dac_sweep rows, crossings record | met: 0.648 to 0.649 and 1.486. The filter's search at ss_cold ends at code 18, and code 24 gives 270.4 Hz there |
