@@ -51,7 +51,7 @@ The filter's own five-step search (thd and noise benches) ends at code 15 at tt,
 
 Over the 30 mismatch samples of the tracking row at ss_cold and code 16, f_OSC spans 59.3 to 61.9 kHz (sigma 0.90 %) and the filter's cutoff 233.1 to 239.7 Hz (sigma 0.70 %), and their ratio lies within -1.47 and +1.83 % of 1/256 (sigma 0.69 %). A 300-sample run of the filter alone at ss_cold on the schematic (`signoff sim signoff/orrbq.toml filter_ac --corner ss_cold --samples 300`, before the layout keys were added) gave a cutoff sigma of 1.73 %, of which a regression puts 0.14 % on the I1:I2 split and the rest on the DAC leg, which the oscillator shares.
 
-The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 17.4, 19.1 and 19.0 CPU minutes at tt, ss_cold and ff_hot (its `cpu_minutes` figure) against a budget of 10, which stands in the pending list. The whole sign-off run took 20.1 minutes on 8 cores, and `.ci/run` on a clean clone of commit 28f146d, with both configurations, took 1305 s.
+The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 17.4, 19.1 and 19.0 CPU minutes at tt, ss_cold and ff_hot (its `cpu_minutes` figure) against a budget of 10, which stands in the pending list. The whole sign-off run took 20.1 minutes on 8 cores, and `.ci/run` on a clean clone of commit 37ab2a4, with both configurations, took 1361 s.
 
 ### Supply current by block
 
@@ -80,8 +80,9 @@ Each block's shortest bench ran once on the extracted core at five crossed corne
 | tracking at code 16 (track) | +4.6 % | -0.6 % | -6.0 % | -94 % | -9.7 % | -7.4 % | +6.9 % |
 | code and cutoff of the filter's search (noise) | 9, 246.9 Hz | 14, 249.1 Hz | 23, 249.4 Hz | 31, 16.6 Hz | 25, 247.4 Hz | 24, 245.2 Hz | 8, 249.8 Hz |
 | noise (noise) | 45.3 uV | 50.1 uV | 50.5 uV | 1862 uV | 52.3 uV | 52.6 uV | 40.7 uV |
+| cutoff after calibration (cal) | not run | not run | not run | not run | not run | 240.3 Hz, code 23 | 265.3 Hz, code 10 |
 
-The branch stops working at sf_cold, where VT reaches VDDA and the FVF follower M3 loses its window, and at fs_hot the FVF shunt M4 and the source P1 lose theirs. Start-up stays within 8.7 ms wherever the branch works. Tracking at code 16 misses 2.5 % at ss_plow, ff_phigh and fs_hot, where the MIM corner moves the cutoff more than f_OSC, and at ss_hot and ff_cold, where the PMOS replica drifts against the filter with temperature. From the track bench alone, a calibration at ss_hot would end near 232 Hz. No cal run at that corner has checked it. doc/failures.md gives the cause and three changes that were tried. These cases stand in the pending list.
+The branch stops working at sf_cold, where VT reaches VDDA and the FVF follower M3 loses its window, and at fs_hot the FVF shunt M4 and the source P1 lose theirs. Start-up stays within 8.7 ms wherever the branch works. Tracking at code 16 misses 2.5 % at ss_plow, ff_phigh and fs_hot, where the MIM corner moves the cutoff more than f_OSC, and at ss_hot and ff_cold, where the PMOS replica drifts against the filter with temperature. The cal bench at those two corners (`signoff sim benches/crossings.toml cal --corner ss_hot,ff_cold --samples 0`, same tree) ends at 240.3 Hz at ss_hot, where the search reaches code 23, and at 265.3 Hz at ff_cold, above the 262.5 Hz limit. doc/failures.md gives the cause and three changes that were tried. These cases stand in the pending list.
 
 ### Drawn core
 

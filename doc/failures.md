@@ -130,13 +130,13 @@ Three changes were simulated on copies of the track bench's decks (`signoff sim`
 - The same mirror chopped with the pair by Q (four W 0.42 L 0.15 um switches) and C_OSC of ten units gave +0.15 % and -0.50 % at the two capacitor corners, but -2.12 % at tt, +0.20 % at ss_cold and -7.57 % at ff_hot.
 - The chopped mirror with 200 fF of MIM on DA, so that its lag follows the MIM corner too, left 0.05 % between the capacitor corners, and ff_hot 6.7 % under ss_cold.
 
-The mirror's lag is what balanced tt, ss_cold and ff_hot. It follows the NMOS gm of the mirror, while the ramp follows the PMOS pair, and the cutoff follows the geometric mean of the NMOS and PMOS followers. Without the lag the PMOS replica alone drifts against the filter over process and temperature. The same drift shows in the unchanged design at ss and 70 C (-7.4 %) and ff and 0 C (+6.9 %), against +1.9 % and -4.5 % at tt and 0 C and 70 C. A replica that copies both follower types is a change of the oscillator's structure and is left for the next cut. The crossings stay listed.
+The mirror's lag is what balanced tt, ss_cold and ff_hot. It follows the NMOS gm of the mirror, while the ramp follows the PMOS pair, and the cutoff follows the geometric mean of the NMOS and PMOS followers. Without the lag the PMOS replica alone drifts against the filter over process and temperature. The same drift shows in the unchanged design at ss and 70 C (-7.4 %) and ff and 0 C (+6.9 %), against +1.9 % and -4.5 % at tt and 0 C and 70 C, and the cal bench at ff and 0 C ends at 265.3 Hz, above the 262.5 Hz limit (240.3 Hz at ss and 70 C, where the search reaches code 23). A replica that copies both follower types is a change of the oscillator's structure and is left for the next cut. The crossings stay listed.
 
 ## Tracking at codes 0 and 31
 
 Without mismatch the track bench at ss_cold gives -4.32, -1.35 and -10.34 % at codes 0, 16 and 31. Over the codes f_OSC rises 2.07 times (as I^0.88) and the cutoff 1.94 times (as I^0.8), because the replica pair (W 3 L 15 um, 11.5 nA a square) sits deeper in weak inversion than the SSF follower. Three replicas were simulated on copies of the track bench's decks, as for the passive corners:
 
-- Pair W 1.5 L 20 um: -6.26, -1.94 and -7.67 % at codes 0, 16 and 31, with -3.17 % at tt and -0.68 % at ff_hot. The span from code 0 to 31 fell from 6.0 % to 1.4 %, and both ends still lie 4 to 6 % under code 16.
+- Pair W 1.5 L 20 um: -6.26, -1.94 and -7.67 % at codes 0, 16 and 31, with -3.17 % at tt and -0.68 % at ff_hot. The span from code 0 to 31 fell from 6.0 % to 1.4 %, and both ends still lie 4 to 6 % under code 16. At code 16 it gave +1.24 % at ff_cold against +6.89 % for the design, but -7.81 % at ss_hot, so the drift of ss over temperature stays.
 - Pair W 1 L 20 um: -11.29, -7.39 and -12.80 %. f_OSC rose 6 % against W 1.5 L 20 um, where a denser pair should lower it, so the period depends on more than the pair's gm.
 - Pair W 1.5 L 20 um with the chopped W 1 L 1 um mirror and ten units of C_OSC: -4.47, -0.85 and -7.35 %, but -7.23 % at ff_hot.
 
