@@ -105,7 +105,7 @@ The plan was reviewed twice before and during the first cut, and the first cut a
    * - R4
      - Tracking drifts to -12 % at code 31 at ss_cold, the replica pair in deep weak inversion.
      - medium
-     - Replica pair at the FVF follower's I/(W/L), body at its tail. Open: three replica sizes, one with a chopped fast mirror, left codes 0 and 31 4 to 11 % under code 16 at ss_cold, and without the mirror's lag the PMOS replica drifts against the filter over process and temperature (doc/failures.md).
+     - Replica pair at the FVF follower's I/(W/L), body at its tail. Open: three replica sizes, one with a chopped fast mirror, left codes 0 and 31 3.6 to 6.5 % under code 16 at ss_cold, and without the mirror's lag the PMOS replica drifts against the filter over process and temperature (doc/failures.md).
      - track_ends record at codes 0 and 31; crossings record
    * - R5
      - Start-up takes 10.8 ms at ss_cold.
