@@ -6,12 +6,12 @@ CORE_CONFIG := signoff/orrbq_core.toml
 DRAWN := orrbq_ssf orrbq_fvf orrbq_branch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build netlist layout picture rtl cal test sections osc-sweep early-en track-ends crossings supply clean
+.PHONY: all build netlist layout picture rtl model yield cal test sections osc-sweep early-en track-ends crossings supply plots clean flow
 CROSSINGS := ss_plow,ff_lowv,ff_phigh,sf_cold,fs_hot,ss_hot,ff_cold
 
 all: cal
 
-build: netlist rtl layout
+build: netlist rtl model layout
 
 netlist: $(NETLISTS)
 
@@ -33,6 +33,12 @@ picture: layout
 	klayout -zz -r layout/picture.py
 
 rtl: build/rtl/orrbq_cal.vvp
+
+model: build/model/orrbq.osdi
+
+build/model/orrbq.osdi: model/orrbq.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 build/rtl/orrbq_cal.vvp: rtl/orrbq_cal.sv rtl/build.sh
 	bash rtl/build.sh
@@ -63,6 +69,22 @@ crossings: build
 
 supply: build
 	signoff sim $(CONFIG) supply --corner tt,ss_cold,ff_hot
+
+# the histogram reads build/yield/yield.csv as make yield left it
+plots: build
+	@test -s build/yield/yield.csv || { echo "build/yield/yield.csv is missing: run make yield first"; exit 1; }
+	signoff sim $(CONFIG) noise thd --corner tt,ss_cold,ff_hot --out build/plots/sim -j 3
+	signoff sim $(CONFIG) model --corner tt --out build/plots/model
+	python3 -m doc.plots
+
+# calibration logic through OpenROAD-flow-scripts on sky130hd
+flow:
+	bash flow/run.sh build/flow
+
+# the cutoff yield through the model's search over 200 mismatch samples at ss_cold
+yield: build
+	signoff sim benches/yield.toml model --corner ss_cold --out build/yield
+	python3 -m benches.yield_record build/yield ss_cold 200 | tee build/yield/summary.txt
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ COUNT_MAX = 255
 TARGET = 126
 CODES = 32
 BITS = (16, 8, 4, 2, 1)
+IDLE_CODE = 13
 
 
 def count(f_osc_hz):

@@ -38,3 +38,29 @@ def integrated_rms(freq, density, f_lo, f_hi):
 
     power = level ** 2
     return float(np.sqrt(np.sum(np.diff(band) * (power[1:] + power[:-1]) / 2.0)))
+
+
+def density_fit(freq, density, f_lo, f_hi):
+    """White level and flicker level at 1 Hz, both in V^2/Hz, of S = white + flicker / f.
+
+    A least-squares fit over f_lo to f_hi, weighted so that every point
+    counts by its relative error.
+    """
+    freq, density = series(freq, density, y_dtype=float)
+    if freq[0] <= 0:
+        raise MeasureError(f"frequency must be positive, got {freq[0]:g}")
+    if np.any(density < 0):
+        raise MeasureError("noise density has negative values")
+    inside = (freq >= f_lo) & (freq <= f_hi)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than three points between {f_lo:g} and {f_hi:g} Hz")
+    f = freq[inside]
+    power = density[inside] ** 2
+    if np.any(power <= 0):
+        raise MeasureError("noise density is zero inside the band")
+
+    basis = np.column_stack((np.ones_like(f), 1.0 / f)) / power[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
+    if white < 0 or flicker < 0:
+        raise MeasureError(f"the fit gives a negative level (white {white:.3g}, flicker {flicker:.3g})")
+    return float(white), float(flicker)

@@ -99,18 +99,11 @@ module orrbq_cal (
   assign kept     = too_fast ? (code & ~trial) : code;
 
   // search sequence
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      state  <= Idle;
-      timer  <= '0;
-      trial  <= '0;
-      window <= 1'b0;
-      armed  <= 1'b0;
-      code   <= IdleCode;
-      done   <= 1'b0;
-      osc_en <= 1'b0;
-      kick   <= 1'b0;
-    end else if (!enabled) begin
+  // enabled, which rstn also clears, is the only clear of the search. It
+  // comes from a flop, so it cannot glitch, and the search stops one edge
+  // after EN is sampled low.
+  always_ff @(posedge clk or negedge enabled) begin
+    if (!enabled) begin
       state  <= Idle;
       timer  <= '0;
       trial  <= '0;

@@ -37,3 +37,30 @@ def test_edges_on_grid():
 def test_bad_inputs(freq, density, band):
     with pytest.raises(MeasureError):
         noise.integrated_rms(freq, density, *band)
+
+
+def test_density_fit_known_levels():
+    freq = np.logspace(-1, 3, 81)
+    white, flicker = noise.density_fit(freq, np.sqrt(7e-12 + 1e-10 / freq), 0.5, 200.0)
+    assert white == pytest.approx(7e-12, rel=1e-6)
+    assert flicker == pytest.approx(1e-10, rel=1e-6)
+
+
+def test_density_fit_white_alone():
+    freq = np.logspace(-1, 3, 81)
+    white, flicker = noise.density_fit(freq, np.full(freq.size, 2e-6), 0.5, 200.0)
+    assert white == pytest.approx(4e-12, rel=1e-6)
+    assert flicker == pytest.approx(0.0, abs=1e-18)
+
+
+def test_density_fit_bad_inputs():
+    freq = np.logspace(-1, 3, 81)
+    density = np.sqrt(7e-12 + 1e-10 / freq)
+    with pytest.raises(MeasureError):
+        noise.density_fit(freq, -density, 0.5, 200.0)
+    with pytest.raises(MeasureError):
+        noise.density_fit(freq, density, 300.0, 301.0)
+    garbled = density.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError):
+        noise.density_fit(freq, garbled, 0.5, 200.0)

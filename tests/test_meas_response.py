@@ -60,3 +60,46 @@ def test_at_outside_sweep():
     freq, h = butterworth(250.0)
     with pytest.raises(MeasureError, match="at_hz"):
         response.attenuation_db(freq, h, at_hz=2e4)
+
+
+def biquad(freq, f0, q, gain):
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * f0
+    return gain * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+
+
+@pytest.mark.parametrize("f0, q", [(150.0, 0.78), (340.0, 1.0)])
+def test_section_known_biquad(f0, q):
+    freq = np.logspace(0, 4, 801)
+    found_f0, found_q, gain = response.section(freq, biquad(freq, f0, q, 0.8))
+    assert found_f0 == pytest.approx(f0, rel=2e-3)
+    assert found_q == pytest.approx(q, rel=2e-3)
+    assert gain == pytest.approx(0.8, rel=1e-4)
+
+
+def test_section_sees_doubled_frequency():
+    freq = np.logspace(0, 4, 801)
+    low = response.section(freq, biquad(freq, 150.0, 0.9, 1.0))[0]
+    high = response.section(freq, biquad(freq, 300.0, 0.9, 1.0))[0]
+    assert high / low == pytest.approx(2.0, rel=3e-3)
+
+
+def test_section_inverted_sign_keeps_f0():
+    freq = np.logspace(0, 4, 801)
+    assert response.section(freq, -biquad(freq, 250.0, 0.8, 1.0))[0] == pytest.approx(250.0, rel=2e-3)
+
+
+def test_section_first_order_never_reaches_90_degrees():
+    freq = np.logspace(0, 4, 401)
+    with pytest.raises(MeasureError):
+        response.section(freq, 1 / (1 + 1j * freq / 250.0))
+
+
+def test_section_garbled():
+    freq = np.logspace(0, 4, 401)
+    h = biquad(freq, 250.0, 0.8, 1.0)
+    h[10] = np.nan
+    with pytest.raises(MeasureError):
+        response.section(freq, h)
+    with pytest.raises(MeasureError):
+        response.section(freq[:-1], biquad(freq, 250.0, 0.8, 1.0))

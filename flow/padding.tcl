@@ -1,0 +1,3 @@
+# conb_1 next to some cells breaks npc.2 in the GDS, so every legalisation keeps
+# a site clear on each side of it
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

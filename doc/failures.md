@@ -154,3 +154,13 @@ No setting saves 40 % while holding f_OSC within 0.1 %, and the oscillator's siz
 ## VCM above the preamplifier's range
 
 The dc bench gives VCM 0.808, 0.924 and 0.646 V at tt, ss_cold and ff_hot (extracted core), a span of 0.278 V against the 0.25 V from 0.55 to 0.80 V. VCM is the VGS of the follower's copy MC1 on the VGS of MC2, so it moves with two NMOS thresholds. MC2 at twice its width gave 0.777, 0.896 and 0.611 V and took M2's window at ff_hot from 3.27 to 2.30 UT. A shift cannot close both ends, since the window at ff_hot has 0.27 UT to spare and ss_cold needs 124 mV less. MC2 as one W 1 L 20 um device, nearer moderate inversion where VGS falls less with temperature, narrowed the span to 0.222 V (1.169, 1.073 and 0.946 V at ss_cold, tt and ff_hot), but lifted O_S with it and left M1's window at -2.7 UT at ss_cold. With M2 held at 3 UT, VCM can fall to about 0.75 V at ss_cold and no lower than 0.646 V at ff_hot, and if the follower's own VGS takes about half of today's span (an estimate, not a run), O_S has only about 15 mV to move between the two corners. O_S then needs a reference near 0.23 V that holds within about 8 mV over process and temperature, a new block in the drawn branch, and the item stays listed.
+
+## Model sections simulated alone
+
+The first model took each section's natural frequency and Q from orrbq_ssf and orrbq_fvf alone, biased by ideal sources at the currents and levels of the whole IP's operating point. Its cutoff came out 2.56, 2.28 and 2.70 % above the transistors at codes 0, 16 and 31 at tt (model bench on the extracted core). The cascade of the two sections with the same ideal sources gave 261.2 Hz at code 16, as the model did, against 255.4 Hz for orrbq_analog, and a 100 kOhm source changed nothing. The difference is the stacked branch. The FVF shunt's signal current flows into VT, which has only 40 pF against the FVF's 65 pF capacitors, and the sink carries the current on to the SSF's sources. Each section's response is now taken in place, as V(O_S)/V(VIN) and V(VOUT)/V(O_S) in orrbq_analog, and the model agrees within 0.12 % at tt.
+
+With natural frequency and Q drawn as one log-quadratic curve through codes 0, 16 and 31, codes 8 and 24 were off by +2.71 and -1.89 % at ss_cold, because the cutoff saturates above code 24 there (270.6 Hz at 24, 282.3 Hz at 31). The sections are now simulated at codes 0, 8, 16, 24 and 31, with straight segments in the logarithms between them, and codes 4, 12, 20 and 28 are compared as a check of the segments.
+
+## Oscillator drift from an enabled operating point
+
+A transient whose operating point is solved with OSC_EN already high (the track bench's) starts the oscillator near 185 kHz at tt, and f_OSC at code 16 is still falling through 66.3, 65.5 and 65.1 kHz at 2.25, 2.5 and 2.75 ms. From the filter's operating point with OSC_EN raised at 10 us, f_OSC settles within 0.15 ms to 64.4 to 64.5 kHz and holds there. The track bench measures over 2.5 to 3.0 ms, so its f_OSC reads about 1.3 % high at tt and its ratio error about 1.3 % low. The model bench uses the second start. The track bench is left as it is for now, because the tracking row has been judged on it since the first cut, and its start is listed in signoff/pending.
