@@ -21,9 +21,12 @@ def figures(text):
         match = FIGURE.match(line.strip())
         if match:
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise RecordError(f"unreadable value in line {line.strip()!r}") from None
+            if match.group(1) in found or not np.isfinite(value):
+                raise RecordError(f"line {line.strip()!r} is repeated or not finite")
+            found[match.group(1)] = value
     return found
 
 

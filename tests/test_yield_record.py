@@ -56,3 +56,10 @@ def test_missing_figure_fails(tmp_path):
     (run / "command.log").write_text("fc_untrimmed_hz = 220\ncode_found = 20\n")
     with pytest.raises(yield_record.RecordError):
         yield_record.samples(tmp_path, "ss_cold", 1)
+
+
+def test_figures_rejects_repeated_or_infinite():
+    with pytest.raises(yield_record.RecordError):
+        yield_record.figures("code_found = 19\ncode_found = 20\n")
+    with pytest.raises(yield_record.RecordError):
+        yield_record.figures("fc_trimmed_hz = inf\n")
