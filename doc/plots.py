@@ -1,9 +1,9 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import matplotlib
 
@@ -11,7 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches import common, filter, model, yield_record
+from benches import common, filter, model
+from benches.yield_record import COLUMNS as RECORD_COLUMNS, RecordError, figures as printed_figures
 from orrbq_meas import code as calibration
 from orrbq_meas import noise, rawfile, response, thd
 
@@ -39,7 +40,7 @@ TT_VDD = 1.8
 
 # left at the .va defaults because the model bench prints no figure for them
 MODEL_DEFAULTS = {"fixed_units", "rout", "fosc_scale", "sharpness"}
-YIELD_COLUMNS = ("sample",) + yield_record.COLUMNS
+YIELD_COLUMNS = ("sample",) + RECORD_COLUMNS
 
 
 class PlotError(RuntimeError):
@@ -49,10 +50,10 @@ class PlotError(RuntimeError):
 def figures(path):
     """Figures that a bench printed as `name = value` lines in its command.log."""
     try:
-        return yield_record.figures(path.read_text())
+        return printed_figures(path.read_text())
     except OSError as error:
         raise PlotError(f"{path}: cannot read ({error.strerror})") from None
-    except yield_record.RecordError as error:
+    except RecordError as error:
         raise PlotError(f"{path}: {error}") from None
 
 
@@ -71,7 +72,13 @@ def new_axes():
     return plt.subplots(figsize=(6.4, 4.0), dpi=100)
 
 
-def save(fig, name):
+def save(fig, ax, name, xlabel, ylabel, title, grid="major", legend="best"):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    if grid:
+        ax.grid(True, which=grid, alpha=0.3)
+    ax.legend(loc=legend)
     fig.tight_layout()
     fig.savefig(DOC / name, metadata={"Software": "doc/plots.py (make plots)"})
     plt.close(fig)
@@ -88,12 +95,11 @@ def magnitude():
         ax.semilogx(plot.scale, 20 * np.log10(np.abs(h)), style, label=f"{corner}, code {code}, fc {fc:.1f} Hz")
     ax.set_xlim(1, 10e3)
     ax.set_ylim(-100, 5)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("gain (dB)")
-    ax.set_title("Magnitude response at the code of the filter's search")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend()
-    save(fig, "magnitude.png")
+    save(fig, ax, "magnitude.png",
+         "frequency (Hz)",
+         "gain (dB)",
+         "Magnitude response at the code of the filter's search",
+         grid="both")
 
 
 def noise_density():
@@ -106,12 +112,11 @@ def noise_density():
         ax.loglog(plot.scale, density, style, label=f"{corner}, code {code}, {rms * 1e6:.1f} uV in band")
     ax.axvspan(*BAND_HZ, color="0.9", label="0.5 to 200 Hz")
     ax.set_xlim(0.1, 2e3)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("input-referred noise (V/sqrt(Hz))")
-    ax.set_title("Input-referred noise density")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend()
-    save(fig, "noise.png")
+    save(fig, ax, "noise.png",
+         "frequency (Hz)",
+         "input-referred noise (V/sqrt(Hz))",
+         "Input-referred noise density",
+         grid="both")
 
 
 def spectrum(time, wave):
@@ -140,12 +145,11 @@ def thd_spectrum():
             label=f"harmonics 1 to 10, HD2 {db[2 * PERIODS]:.1f} dB, HD3 {db[3 * PERIODS]:.1f} dB")
     ax.set_xlim(0, 1e3)
     ax.set_ylim(-140, 10)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("level (dB re fundamental)")
-    ax.set_title(f"Output spectrum at tt, 175 mVpp at 50 Hz, THD {total:.1f} dB")
-    ax.grid(True, alpha=0.3)
-    ax.legend(loc="upper right")
-    save(fig, "thd_spectrum.png")
+    save(fig, ax, "thd_spectrum.png",
+         "frequency (Hz)",
+         "level (dB re fundamental)",
+         f"Output spectrum at tt, 175 mVpp at 50 Hz, THD {total:.1f} dB",
+         legend="upper right")
 
 
 def model_parameters():
@@ -170,19 +174,10 @@ def model_thd(parameters, code, mvpp):
     deck = "\n".join([f"orrbq model distortion at {mvpp:g} mVpp", f".param vdd={TT_VDD}", body,
                       model.model_card(parameters), ".control", f"pre_osdi {OSDI}", "set num_threads=1",
                       f"tran 20u {stop:g} 0 20u", f"write {name}.raw v(vout)", ".endc", ".end", ""])
-    (MODEL_RUNS / f"{name}.sp").write_text(deck)
-
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=MODEL_RUNS, capture_output=True,
-                              text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise PlotError(f"ngspice on {name}.sp ran past 300 s") from None
-    log = done.stdout + done.stderr
-    (MODEL_RUNS / f"{name}.log").write_text(log)
-    bad = common.FAILURE.search(log)
-    if done.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        raise PlotError(f"ngspice failed on {MODEL_RUNS / name}.sp: {reason}")
+        common.run(SimpleNamespace(folder=MODEL_RUNS), name, deck, timeout=300)
+    except common.BenchError as error:
+        raise PlotError(str(error)) from None
 
     plot = rawfile.read(MODEL_RUNS / f"{name}.raw")[0]
     return thd.thd_db(plot.scale, np.real(plot["v(vout)"]), TONE_HZ, periods=PERIODS)
@@ -200,12 +195,11 @@ def thd_amplitude():
     ax.plot(AMPLITUDES_MVPP, levels, "o-", ms=3, label="model, a2 and a3 fitted at 175 mVpp")
     ax.plot(TONE_MVPP, at_tone, "s", color="C3", ms=7, label=f"175 mVpp, {at_tone:.1f} dB")
     ax.axhline(THD_LIMIT_DB, color="k", ls="--", lw=1, label="limit -40 dB")
-    ax.set_xlabel("input amplitude (mVpp)")
-    ax.set_ylabel("THD at 50 Hz (dB)")
-    ax.set_title(f"THD against amplitude, behavioural model at tt, code {code}")
-    ax.grid(True, alpha=0.3)
-    ax.legend(loc="lower right")
-    save(fig, "thd_amplitude.png")
+    save(fig, ax, "thd_amplitude.png",
+         "input amplitude (mVpp)",
+         "THD at 50 Hz (dB)",
+         f"THD against amplitude, behavioural model at tt, code {code}",
+         legend="lower right")
 
 
 def yield_record(path):
@@ -246,11 +240,11 @@ def cutoff_histogram(path):
     for limit, label in zip(CUTOFF_HZ, ("limits 237.5 and 262.5 Hz", None)):
         ax.axvline(limit, color="k", ls="--", lw=1, label=label)
     ax.margins(y=0.45)
-    ax.set_xlabel("cutoff (Hz)")
-    ax.set_ylabel("samples")
-    ax.set_title(f"Cutoff over {count} mismatch samples before and after trim")
-    ax.legend()
-    save(fig, "cutoff_histogram.png")
+    save(fig, ax, "cutoff_histogram.png",
+         "cutoff (Hz)",
+         "samples",
+         f"Cutoff of the model over {count} mismatch samples at ss_cold (make yield)",
+         grid=None)
 
 
 def main():

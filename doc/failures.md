@@ -163,4 +163,4 @@ With natural frequency and Q drawn as one log-quadratic curve through codes 0, 1
 
 ## Oscillator drift from an enabled operating point
 
-A transient whose operating point is solved with OSC_EN already high (the track bench's) starts the oscillator near 185 kHz at tt, and f_OSC at code 16 is still falling through 66.3, 65.5 and 65.1 kHz at 2.25, 2.5 and 2.75 ms. From the filter's operating point with OSC_EN raised at 10 us, f_OSC settles within 0.15 ms to 64.4 to 64.5 kHz and holds there. The track bench measures over 2.5 to 3.0 ms, so its f_OSC reads about 1.3 % high at tt and its ratio error about 1.3 % low. The model bench uses the second start. The track bench is left as it is for now, because the tracking row has been judged on it since the first cut, and its start is listed in signoff/pending.
+A transient whose operating point is solved with OSC_EN already high (the track bench's) starts the oscillator near 185 kHz at tt, and f_OSC at code 16 is still falling through 66.3, 65.5 and 65.1 kHz at 2.25, 2.5 and 2.75 ms. From the filter's operating point with OSC_EN raised at 10 us, f_OSC settles within 0.15 ms to 64.4 to 64.5 kHz and holds there. The track bench measures over 2.5 to 3.0 ms, so its f_OSC reads about 1.3 % high at tt and its ratio error about 1.3 % low. The calibration's own start drifts the same way: orrbq_analog at code 16 from a 10 us supply ramp, with OSC_EN and KICK as the logic drives them, overshoots to 160 kHz during the kick and averages about 65.0 kHz over the first counting window (2.56 to 4.51 ms, 126 edges), 0.8 % above the settled value, and reaches it only after about 4 ms (a copy of the track deck at tt, schematic oscillator, extracted core). The model bench uses the second start. The track bench is left as it is for now, because the tracking row has been judged on it since the first cut, and its start is listed in signoff/pending.
