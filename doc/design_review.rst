@@ -86,7 +86,7 @@ The plan was reviewed twice before and during the first cut, and the first cut a
      - Raising EN again without a reset could leave the filter at code 13.
      - medium
      - EN low clears DONE, and a synchronised rise of EN with RSTN high runs the whole step table again.
-     - Icarus case after DONE; logic bench of the third cut
+     - Icarus case after DONE; logic bench with EN low and high again after DONE
    * - R1
      - THD of -22 dB at 175 mVpp and 50 Hz, set by the Butterworth alignment: the low-Q section's follower swings by (1 - H) of the input.
      - high

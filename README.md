@@ -22,7 +22,7 @@ orrbq is a self-tuning fourth-order 250 Hz low-pass filter for the ECG front end
 
 ## Results
 
-Unless a line says otherwise, every figure below comes from `signoff run signoff/orrbq.toml -v` of commit 9de5ab3 on this machine, at the three corners of the locked limits (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with resistors and capacitors high, ff_hot at 1.98 V and 70 C with them low). orrbq_ssf, orrbq_fvf and orrbq_branch run from their extracted layouts (capacitance only), and the DAC, the oscillator and the logic from their schematics, so every figure is from the extracted core with the rest on the schematic. The model is not built yet.
+Unless a line says otherwise, every figure below comes from `signoff run signoff/orrbq.toml -v` of commit 5850947 on this machine, whose circuit is that of 9de5ab3, at the three corners of the locked limits (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with resistors and capacitors high, ff_hot at 1.98 V and 70 C with them low). orrbq_ssf, orrbq_fvf and orrbq_branch run from their extracted layouts (capacitance only), and the DAC, the oscillator and the logic from their schematics, so every figure is from the extracted core with the rest on the schematic, except the model rows, which come from the Verilog-A model fitted to those simulations, and the logic and flow rows, which come from the RTL and the routed logic. The run ended SIGNOFF PASS.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -45,13 +45,37 @@ Unless a line says otherwise, every figure below comes from `signoff run signoff
 | VT and VM drift over 100 ms (hold) | at most 10 mV | under 0.5 uV | under 0.5 uV | under 0.5 uV | met |
 | Tracking at codes 0 and 31 without mismatch (`make track-ends`) | within 1 % | -4.67, +2.54 % | -4.32, -10.35 % | -5.60, +3.12 % | missed, pending |
 | VCM (dc) | 0.55 to 0.80 V | 0.808 V | 0.924 V | 0.646 V | missed, pending |
-| Cal bench CPU (cal) | at most 10 minutes | 17.4 | 19.1 | 19.0 | missed, pending |
+| Model cutoff against the transistors, worst of codes 0, 16 and 31 (model) | within 3 % | -0.11 % | +0.06 % | -0.21 % | met |
+| Model cutoff after the model's search (model) | 237.5 to 262.5 Hz | 255.30 Hz, code 16 | 249.90 Hz, code 19 | 253.60 Hz, code 14 | met |
+| Logic bench around the model, failed checks (logic) | none | 0 | | | met |
+| Reset test, unknown output bits (logic) | none | 0 | | | met |
+| Violations after detailed routing (flow) | none | 0 | | | met |
+| Setup and hold slack, slow corner, 5 % derate (flow) | at least 0 | 4997.07 ns, 0.393 ns | | | met |
+| Setup and hold slack, fast corner, 5 % derate (flow) | at least 0 | 4999.13 ns, 0.176 ns | | | met |
+| Cal bench CPU (cal) | at most 10 minutes | 21.0 | 21.0 | 22.5 | missed, pending |
 
 The filter's own five-step search (thd and noise benches) ends at code 15 at tt, 18 at ss_cold and 13 at ff_hot, with 249.4, 247.2 and 248.0 Hz. The first form of the extracted core ended at code 31 at ss_cold, where VT's headroom collapsed above about code 20; the undegenerated VT amplifier halved VT's rise above its reference with the code, and the search's code 24 now gives 270.4 Hz at ss_cold.
 
 Over the 30 mismatch samples of the tracking row at ss_cold and code 16, f_OSC spans 59.3 to 61.9 kHz (sigma 0.90 %) and the filter's cutoff 233.1 to 239.7 Hz (sigma 0.70 %), and their ratio lies within -1.47 and +1.83 % of 1/256 (sigma 0.69 %). A 300-sample run of the filter alone at ss_cold on the schematic (`signoff sim signoff/orrbq.toml filter_ac --corner ss_cold --samples 300`, before the layout keys were added) gave a cutoff sigma of 1.73 %, of which a regression puts 0.14 % on the I1:I2 split and the rest on the DAC leg, which the oscillator shares.
 
-The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 17.4, 19.1 and 19.0 CPU minutes at tt, ss_cold and ff_hot (its `cpu_minutes` figure) against a budget of 10, which stands in the pending list. The whole sign-off run took 20.1 minutes on 8 cores, and `.ci/run` on a clean clone of commit 37ab2a4, with both configurations, took 1361 s.
+The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 21.0, 21.0 and 22.5 CPU minutes at tt, ss_cold and ff_hot in this run (its `cpu_minutes` figure) and 17.4, 19.1 and 19.0 in the run of commit 9de5ab3, against a budget of 10, which stands in the pending list. The whole sign-off run of commit 5850947 took about 28 minutes on 8 cores and that of 9de5ab3 20.1 minutes, and `.ci/run` on a clean clone of commit 37ab2a4, with both configurations, took 1361 s.
+
+### Cutoff yield through the model
+
+`make yield` runs the model bench over 200 mismatch samples at ss_cold with fixed seeds (`benches/yield.toml`): each sample's block simulations (extracted core, DAC and oscillator on their schematics) give that sample's model, and the model's search carries it to a code and a cutoff. The record below is that of the tree of commit ff1b2f9, whose circuit is that of 9de5ab3. Its model bench wrote the oscillator's testbench out in full, where commit 5850947 takes it from the track bench.
+
+| 200 samples at ss_cold | Before trim (code 13) | After the model's search |
+|---|---|---|
+| mean cutoff | 220.35 Hz | 252.41 Hz |
+| sigma | 0.72 % | 1.62 % |
+| range | 216.21 to 225.29 Hz | 242.85 to 263.51 Hz |
+| within 237.5 to 262.5 Hz | 0 | 196, yield 98 % against the stretch goal of 95 % |
+
+The four misses are samples 44, 70, 141 and 160, which end at code 21 or 22 with 262.86, 263.51, 262.68 and 262.61 Hz. `doc/datasheet.md` gives the spread at the corners and the histogram.
+
+### Calibration logic
+
+The logic bench runs `rtl/orrbq_cal.sv` through d_cosim around the model's oscillator with five frequency sets, a reset in mid-search and EN low and high again after DONE. Every search ends at the 428th clock edge (13.049 ms) with a code that the model's frequencies predict. The OpenROAD flow (`make flow`, `flow/run.sh`, sky130_fd_sc_hd) places and routes it in 200 cells with 2,210 um2 of cell area, and Yosys maps it to 41 flip-flops.
 
 ### Supply current by block
 
@@ -86,7 +110,7 @@ The branch stops working at sf_cold, where VT reaches VDDA and the FVF follower 
 
 ### Drawn core
 
-The core's three cells are drawn by one Magic script, `layout/orrbq_core.tcl` (`make layout`, described in `doc/layout.md`), and judged in signoff/orrbq_core.toml: DRC in KLayout's deck and Magic, LVS in netgen and extraction with capacitance only, all clean (`signoff run signoff/orrbq_core.toml` of commit 9de5ab3, SIGNOFF PASS). Their areas are 125,770 um2 for orrbq_ssf, 158,970 um2 for orrbq_fvf and 245,290 um2 for orrbq_branch, 0.53 mm2 in all, most of it the MIM arrays. The noise of the extracted core at the code that the filter's own search finds (bench core_noise of the same run) is 45.1, 49.6 and 49.8 uV at tt, ss_cold and ff_hot, against 60 uV.
+The core's three cells are drawn by one Magic script, `layout/orrbq_core.tcl` (`make layout`, described in `doc/layout.md`), and judged in signoff/orrbq_core.toml: DRC in KLayout's deck and Magic, LVS in netgen and extraction with capacitance only, all clean (`signoff run signoff/orrbq_core.toml -v` of commit 5850947, SIGNOFF PASS). Their areas are 125,770 um2 for orrbq_ssf, 158,970 um2 for orrbq_fvf and 245,290 um2 for orrbq_branch, 0.53 mm2 in all, most of it the MIM arrays. The noise of the extracted core at the code that the filter's own search finds (bench core_noise of the same run) is 45.1, 49.6 and 49.8 uV at tt, ss_cold and ff_hot, against 60 uV.
 
 ![The three drawn cells](doc/layout.png)
 
@@ -94,11 +118,11 @@ Magic's extraction adds about 5 % to every MIM capacitor, so the extracted cutof
 
 ## Use
 
-`make` netlists the schematics, builds the logic and runs the whole-IP calibration at typical (`signoff sim signoff/orrbq.toml cal --corner tt`). `make test` runs the Python and logic tests with pytest, then `signoff run` on signoff/orrbq.toml and on signoff/orrbq_core.toml.
+`make` netlists the schematics, builds the logic and the model, draws the core and runs the whole-IP calibration at typical (`signoff sim signoff/orrbq.toml cal --corner tt`). `make test` runs the Python and logic tests with pytest, then `signoff run` on signoff/orrbq.toml and on signoff/orrbq_core.toml.
 
 The project needs `signoff`, the sign-off command installed on the design machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists every figure not yet met and every part not yet built.
 
-Other tools are used where the machine has them: ngspice 45 with d_cosim, Icarus Verilog, Yosys, xschem, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The measurements need Python 3.11 with numpy and scipy, and the tests need pytest. `.ci/run` installs the Python packages and runs `make test`.
+Other tools are used where the machine has them: ngspice 45 with d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, xschem, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. The measurements need Python 3.11 with numpy and scipy, and the tests need pytest. `make plots` also needs matplotlib, which CI does not use. `.ci/run` installs the Python packages and runs `make test`.
 
 | Target | What it runs |
 |---|---|
@@ -110,6 +134,10 @@ Other tools are used where the machine has them: ngspice 45 with d_cosim, Icarus
 | `make osc-sweep` | f_OSC at every code at tt and the code that the search should find |
 | `make early-en` | calibration at tt with EN raised 20 ms before reset release |
 | `make track-ends` | tracking at codes 0 and 31 at the three corners, without mismatch |
+| `make model` | compiles `model/orrbq.va` into `build/model/orrbq.osdi` |
+| `make yield` | the model bench over 200 mismatch samples at ss_cold, then the cutoff yield and spread (`build/yield/summary.txt`) |
+| `make flow` | the OpenROAD flow of the calibration logic into `build/flow` |
+| `make plots` | the datasheet's plots from the noise, thd and model benches and the yield record |
 | `make layout` | draws orrbq_ssf, orrbq_fvf and orrbq_branch in Magic into `build/layout` |
 | `make picture` | the drawn cells rendered into `doc/layout.png` |
 
@@ -121,7 +149,9 @@ Other tools are used where the machine has them: ngspice 45 with d_cosim, Icarus
 | `layout/` | Magic script that draws the core's three cells, and the picture script (`doc/layout.md`) |
 | `spice/` | upper levels: `orrbq_core`, `orrbq_analog`, `orrbq`, and the d_cosim wrapper of the logic |
 | `rtl/` | calibration logic |
-| `benches/` | ngspice decks and the command benches in Python |
-| `orrbq_meas/` | measurements: rawfile reader, cutoff, THD, noise, count-to-code |
+| `benches/` | ngspice decks and the command benches in Python, and the configurations of the crossed corners and the yield record |
+| `model/` | Verilog-A model of orrbq_analog, compiled by OpenVAF |
+| `flow/` | OpenROAD flow of the calibration logic: script, configuration and constraints |
+| `orrbq_meas/` | measurements: rawfile reader, cutoff, section fit, THD, noise, count-to-code, flow reports |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, review results, design failures, layout |
+| `doc/` | datasheet and its plots (`doc/plots.py`), design review, review results, design failures, layout |

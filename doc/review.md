@@ -17,7 +17,7 @@ Each finding of the design review (`doc/design_review.rst`) with the test or run
 | R2-1 oscillator offset | chopper in the oscillator; benches/osc/run_osc.py with 1 mV in series with one input | +1 mV moves f by +0.27 % and -1 mV by -0.98 % at tt, so about 0.6 %/mV stays first order |
 | R2-2 hand-over | cal bench, row handover | met: 6.1, 7.8 and 5.4 ms at tt, ss_cold and ff_hot |
 | R2-3 SSF source gate | dc bench at every corner | met with the gates at VSSA: window_p1 at least 3.09 UT |
-| R2-4 EN re-rise | Icarus case with EN low and high again after DONE | met in the Icarus case; the logic bench around the model is not built yet |
+| R2-4 EN re-rise | Icarus case with EN low and high again after DONE, logic bench around the model | met: in the Icarus case, and in the logic bench of `signoff run signoff/orrbq.toml -v` of commit 5850947, where the search after EN rises again ends at the 428th clock edge with the code of the first search in all five frequency sets |
 | R1, V1 THD | thd bench at every corner, HD2 and HD3 printed | met: -42.8, -41.7 and -46.6 dB at tt, ss_cold and ff_hot; HD2 -45.1, -44.9 and -48.2 dB, HD3 -46.5, -44.7 and -51.7 dB |
 | R2, V3 split | filter_ac bench, 300 samples at ss_cold (schematic, before the layout keys) | cutoff sigma 1.73 %, 0.14 % of it from the I1:I2 split, the rest from the DAC leg |
 | R3 oscillator under mismatch | tracking row, 30 samples at ss_cold | met: no sample stalls, the ratio lies from -1.47 % to +1.83 % (sigma 0.69 %), f_OSC sigma 0.90 % with the replica pair at 45 um2 a device |
