@@ -4,8 +4,8 @@ import shutil
 import numpy as np
 
 from . import common, filter, settle
+from orrbq_meas import code as calibration
 
-CLOCK_HZ = 32768.0
 RUN_AFTER_DONE = 20e-3
 POWER_WINDOW = 4e-3
 
@@ -34,7 +34,7 @@ cload vout 0 2p
 
 
 def transient(setting, stop, release):
-    period = 1.0 / CLOCK_HZ
+    period = 1.0 / calibration.CLK_HZ
     body = BENCH % {"half": f"{period / 2 - 10e-9:.9g}", "period": f"{period:.9g}",
                     "release": f"{release:.9g}", "edge": f"{release + 10e-9:.9g}"} + common.OSCILLATOR_OPTIONS + "\n"
     control = "\n".join([
@@ -64,7 +64,7 @@ def bench(setting, reset_at=10e-6):
         raise common.BenchError(f"{vvp} is missing: run make first")
     shutil.copy(vvp, setting.folder / "orrbq_cal.vvp")
 
-    stop = reset_at + 428 / CLOCK_HZ + 0.5e-3 + RUN_AFTER_DONE
+    stop = reset_at + calibration.SEARCH_CYCLES / calibration.CLK_HZ + 0.5e-3 + RUN_AFTER_DONE
     plot = transient(setting, stop, reset_at)
     time = plot.scale
     half = setting.vdd / 2

@@ -9,13 +9,10 @@ import numpy as np
 
 from orrbq_meas import code as rule
 
-from . import common, track
+from . import common, model, track
 
-CLOCK_HZ = 32768.0
-PERIOD = 1.0 / CLOCK_HZ
-SEARCH_EDGES = 428
+PERIOD = 1.0 / rule.CLK_HZ
 START_EDGES = 3
-IDLE_CODE = 13
 MAX_STEP = "0.2u"
 EDGE = 10e-9
 SETTLE = 1e-6
@@ -45,9 +42,9 @@ RESET_AT = 1e-6
 RELEASE = 3
 ABORT = RELEASE + 200
 RELEASE_AGAIN = ABORT + 20
-EN_LOW = RELEASE_AGAIN + SEARCH_EDGES + 20
+EN_LOW = RELEASE_AGAIN + rule.SEARCH_CYCLES + 20
 EN_HIGH = EN_LOW + 30
-STOP = EN_HIGH + SEARCH_EDGES + 20
+STOP = EN_HIGH + rule.SEARCH_CYCLES + 20
 
 LOGIC_VECTORS = ["clk", "rstn", "en", "done", "osc_en", "kick"] + [f"code{bit}" for bit in range(5)]
 
@@ -62,33 +59,19 @@ def event_time(cycle):
     return CLOCK_DELAY + (cycle + 0.4) * PERIOD
 
 
-def model_card(name, parameters):
-    values = " ".join(f"{key}={value:g}" for key, value in parameters.items())
-    return f".model {name} orrbq_va {values}"
-
-
 # model frequency at every code
 def frequency_deck(vdd):
-    bits = []
-    for bit in range(5):
-        points = [(0.0, 0.0)]
-        for code in range(1, rule.CODES):
-            if (code ^ (code - 1)) >> bit & 1:
-                start = FIRST_CODE_AT + code * SEGMENT
-                points += [(start, ((code - 1) >> bit & 1) * vdd), (start + EDGE, (code >> bit & 1) * vdd)]
-        pwl = " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
-        bits.append(f"vc{bit} code{bit} 0 pwl({pwl})")
-
+    steps = [(code, FIRST_CODE_AT + code * SEGMENT) for code in range(rule.CODES)]
     lines = ["orrbq logic bench: model oscillator frequency at every code",
              f"vdda vdda 0 {vdd}",
-             f"vosc_en osc_en 0 pwl(0 0 10u 0 {10e-6 + EDGE:.9g} {vdd})"]
-    lines += bits
+             f"vosc_en osc_en 0 pwl(0 0 10u 0 {10e-6 + EDGE:.9g} {vdd})",
+             model.stepped_codes(steps, edge=EDGE, vdd=vdd)]
 
     # vin sits on vcm, and IREF and KICK are read by no equation
     for name, parameters in SETS.items():
         lines.append(f"n{name} vdda 0 vcm_{name} vout_{name} vcm_{name} 0 osc_en osc_en 0 "
                      f"code0 code1 code2 code3 code4 osc_{name} model_{name}")
-        lines.append(model_card(f"model_{name}", parameters))
+        lines.append(model.model_card(parameters, f"model_{name}"))
     vectors = " ".join(f"v(osc_{name})" for name in SETS)
     stop = FIRST_CODE_AT + rule.CODES * SEGMENT
     lines += [".control",
@@ -165,7 +148,7 @@ def logic_deck(vdd, parameters):
              f"{en_high + EDGE:.9g} {vdd})",
              "xlogic vdda 0 clk rstn en osc code0 code1 code2 code3 code4 done osc_en kick orrbq_logic",
              "nmodel vdda 0 vcm vout vcm 0 en osc_en kick code0 code1 code2 code3 code4 osc orrbq_model",
-             model_card("orrbq_model", parameters),
+             model.model_card(parameters),
              ".control",
              "set num_threads=1",
              f"save {vectors}",
@@ -208,7 +191,7 @@ class Waves:
         return bool(np.all(wave == value))
 
     def idle(self, start, stop):
-        return (self.steady("code", start, stop, IDLE_CODE) and self.steady("done", start, stop, False)
+        return (self.steady("code", start, stop, rule.IDLE_CODE) and self.steady("done", start, stop, False)
                 and self.steady("osc_en", start, stop, False) and self.steady("kick", start, stop, False))
 
 
@@ -238,8 +221,8 @@ def search_checks(waves, label, start, stop, accepted, failed, notes):
 
     edges = int(np.count_nonzero((clock > start) & (clock <= done + SETTLE)))
     notes.append(f"{label}: DONE at clock edge {edges}, {(done - start) * 1e3:.4f} ms")
-    if abs(edges - SEARCH_EDGES) > 1:
-        failed(f"{label}: DONE at clock edge {edges} after the start, expected {SEARCH_EDGES} +/- 1")
+    if abs(edges - rule.SEARCH_CYCLES) > 1:
+        failed(f"{label}: DONE at clock edge {edges} after the start, expected {rule.SEARCH_CYCLES} +/- 1")
 
     running = start_edge(clock, start, label) + SETTLE
     if not waves.steady("osc_en", running, done - SETTLE, True):

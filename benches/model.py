@@ -1,18 +1,15 @@
 import numpy as np
 
-from . import common, filter, track
+from . import common, filter, thd, track
 from orrbq_meas import code as calibration
-from orrbq_meas import noise, response, thd
+from orrbq_meas import noise, response
+from orrbq_meas import thd as harmonics
 
 CODES = (0, 16, 31)
 SECTION_CODES = (0, 8, 16, 24, 31)
 OSCILLATOR_CODES = (0, 16, 31)
 CHECKS = (4, 12, 20, 28)
 CUTOFF_HZ = (237.5, 262.5)
-TONE_HZ = 50.0
-AMPLITUDE = 0.0875
-SETTLE_PERIODS = 4
-PERIODS = 8
 
 # the sections are measured in place: the FVF shunt's signal current reaches
 # VT's 40 pF and the sink carries it on to the SSF's sources, so a section
@@ -38,6 +35,7 @@ STEPS = ((16, 0.0, 0.2e-3, 0.7e-3), (0, 0.7e-3, 1.0e-3, 1.7e-3), (31, 1.7e-3, 2.
 # model run: every code in turn for the search
 MODEL_STEP = 1e-3
 MODEL_SETTLE = 0.1e-3
+ANALOG_INSTANCE = "xip vdda 0 vin vout vcm iref en osc_en kick code0 code1 code2 code3 code4 osc orrbq_analog"
 MODEL_INSTANCE = "nip vdda 0 vin vout vcm iref en osc_en kick code0 code1 code2 code3 code4 osc orrbq_model"
 
 
@@ -72,22 +70,25 @@ def input_noise(setting, code):
 
 def distortion(setting, code):
     """Second and third-order coefficients at the 175 mVpp tone."""
-    stop = (SETTLE_PERIODS + PERIODS) / TONE_HZ
-    signal = f"vsig sig pre dc 0 sin(0 {AMPLITUDE} {TONE_HZ})"
-    control = f"tran 20u {stop} 0 20u\nwrite distortion.raw v(vout)"
-    common.run(setting, "distortion", common.deck(setting, "model distortion", filter.bench_body(code, signal), control))
-    plot = common.plots(setting, "distortion.raw")[0]
-    time, wave = np.real(plot.scale), np.real(plot["v(vout)"])
-    hd2 = 10 ** (thd.harmonic_db(time, wave, TONE_HZ, 2, PERIODS) / 20)
-    hd3 = 10 ** (thd.harmonic_db(time, wave, TONE_HZ, 3, PERIODS) / 20)
+    time, wave = thd.tone(setting, code, "distortion")
+    hd2 = 10 ** (harmonics.harmonic_db(time, wave, thd.FREQUENCY, 2, thd.PERIODS) / 20)
+    hd3 = 10 ** (harmonics.harmonic_db(time, wave, thd.FREQUENCY, 3, thd.PERIODS) / 20)
 
     # x + a2 x^2 + a3 x^3 at amplitude A gives HD2 = a2 A / 2 and HD3 = a3 A^2 / 4;
     # the signs are not resolved, so both are taken positive
-    return 2 * hd2 / AMPLITUDE, 4 * hd3 / AMPLITUDE ** 2, thd.thd_db(time, wave, TONE_HZ, PERIODS)
+    amplitude = thd.AMPLITUDE
+    return (2 * hd2 / amplitude, 4 * hd3 / amplitude ** 2,
+            harmonics.thd_db(time, wave, thd.FREQUENCY, thd.PERIODS))
 
 
-def stepped_codes(steps, prefix="vc", node="code"):
-    """PWL code sources that step through (code, start) pairs with 0.1 us edges."""
+def stepped_codes(steps, prefix="vc", node="code", edge=1e-7, vdd=None):
+    """PWL code sources that step through (code, start) pairs, each step taking edge.
+
+    The high level is the deck's vdd parameter, or the value vdd when one is given.
+    """
+    def high(bit):
+        return f"{{{bit}*vdd}}" if vdd is None else f"{bit * vdd:.9g}"
+
     sources = []
     for bit in range(5):
         wave = []
@@ -95,9 +96,9 @@ def stepped_codes(steps, prefix="vc", node="code"):
             level = (code >> bit) & 1
             if index:
                 before = (steps[index - 1][0] >> bit) & 1
-                wave += [f"{start:.7g} {{{before}*vdd}}", f"{start + 1e-7:.7g} {{{level}*vdd}}"]
+                wave += [f"{start:.9g} {high(before)}", f"{start + edge:.9g} {high(level)}"]
             else:
-                wave.append(f"0 {{{level}*vdd}}")
+                wave.append(f"0 {high(level)}")
         sources.append(f"{prefix}{bit} {node}{bit} 0 pwl({' '.join(wave)})")
     return "\n".join(sources)
 
@@ -123,8 +124,16 @@ def oscillator(setting):
     return {step[0]: value for step, value in zip(STEPS, found)}
 
 
-def model_card(parameters):
-    return ".model orrbq_model orrbq_va\n" + "\n".join(f"+ {name}={value:.8g}" for name, value in parameters.items())
+def model_card(parameters, name="orrbq_model"):
+    return f".model {name} orrbq_va\n" + "\n".join(f"+ {key}={value:.8g}" for key, value in parameters.items())
+
+
+def model_body(code, signal="vsig sig pre dc 0 ac 1"):
+    """The filter's testbench with the model in place of orrbq_analog."""
+    body = filter.bench_body(code, signal)
+    if ANALOG_INSTANCE not in body:
+        raise common.BenchError(f"the filter's testbench has no line '{ANALOG_INSTANCE}'")
+    return body.replace(ANALOG_INSTANCE, MODEL_INSTANCE)
 
 
 def run_model(setting, parameters):
@@ -138,9 +147,7 @@ def run_model(setting, parameters):
     # a second instance steps through the codes with its phase running
     stop = calibration.CODES * MODEL_STEP
     body = "\n".join([
-        filter.bench_body(0).replace(
-            "xip vdda 0 vin vout vcm iref en osc_en kick code0 code1 code2 code3 code4 osc orrbq_analog",
-            MODEL_INSTANCE),
+        model_body(0),
         "vstep_en step_en 0 pwl(0 0 1u 0 1.1u {vdd})",
         "nstep vdda 0 step_in step_out step_cm iref en step_en kick "
         "step0 step1 step2 step3 step4 step_osc orrbq_model",

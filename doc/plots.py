@@ -11,7 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches import common, filter, model
+from benches import common, model
+from benches import thd as tone
 from benches.yield_record import COLUMNS as RECORD_COLUMNS, RecordError, figures as printed_figures
 from orrbq_meas import code as calibration
 from orrbq_meas import noise, rawfile, response, thd
@@ -29,10 +30,9 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 STYLES = ("-", "--", ":")
 BAND_HZ = (0.5, 200.0)
 CUTOFF_HZ = model.CUTOFF_HZ
-TONE_HZ = 50.0
-TONE_MVPP = 175.0
-SETTLE_PERIODS = 4
-PERIODS = 8
+TONE_HZ = tone.FREQUENCY
+TONE_MVPP = 2e3 * tone.AMPLITUDE
+PERIODS = tone.PERIODS
 HARMONICS = 10
 THD_LIMIT_DB = -40.0
 AMPLITUDES_MVPP = np.arange(25.0, 351.0, 25.0)
@@ -167,10 +167,8 @@ def model_parameters():
 def model_thd(parameters, code, mvpp):
     name = f"thd_{mvpp:g}mvpp"
     signal = f"vsig sig pre dc 0 sin(0 {mvpp / 2e3:g} {TONE_HZ:g})"
-    body = filter.bench_body(code, signal).replace(
-        "xip vdda 0 vin vout vcm iref en osc_en kick code0 code1 code2 code3 code4 osc orrbq_analog",
-        model.MODEL_INSTANCE)
-    stop = (SETTLE_PERIODS + PERIODS) / TONE_HZ
+    body = model.model_body(code, signal)
+    stop = (tone.SETTLE_PERIODS + PERIODS) / TONE_HZ
     deck = "\n".join([f"orrbq model distortion at {mvpp:g} mVpp", f".param vdd={TT_VDD}", body,
                       model.model_card(parameters), ".control", f"pre_osdi {OSDI}", "set num_threads=1",
                       f"tran 20u {stop:g} 0 20u", f"write {name}.raw v(vout)", ".endc", ".end", ""])

@@ -10,6 +10,9 @@ CODES = 32
 BITS = (16, 8, 4, 2, 1)
 IDLE_CODE = 13
 
+# clock edges from the start of a search to DONE
+SEARCH_CYCLES = 428
+
 
 def count(f_osc_hz):
     f_osc_hz = float(f_osc_hz)

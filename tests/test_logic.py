@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import common, logic, track
+from orrbq_meas import code as calibration
 
 CASES = common.ROOT / "tests" / "cases" / "logic"
 VDD = 1.8
@@ -85,19 +86,19 @@ def test_short_table_fails():
 
 
 # one search in the waves
-def search_waves(done_edge=logic.SEARCH_EDGES, code=16, osc_en_after_done=False):
+def search_waves(done_edge=calibration.SEARCH_CYCLES, code=16, osc_en_after_done=False):
     time = np.arange(0, 15e-3, 0.5e-6)
     start = logic.event_time(logic.RELEASE)
     clock = logic.CLOCK_DELAY + np.arange(600) * logic.PERIOD
     after = clock[clock > start]
     running, done = after[logic.START_EDGES - 1] + 0.1e-6, after[done_edge - 1] + 0.1e-6
-    waves = {"clk": square(time, logic.CLOCK_HZ, logic.CLOCK_DELAY),
+    waves = {"clk": square(time, calibration.CLK_HZ, logic.CLOCK_DELAY),
              "rstn": np.where(time >= start, VDD, 0.0),
              "en": np.full(time.size, VDD),
              "done": np.where(time >= done, VDD, 0.0),
              "osc_en": np.where((time >= running) & ((time < done) | osc_en_after_done), VDD, 0.0),
              "kick": np.zeros(time.size)}
-    value = np.where(time >= done, code, logic.IDLE_CODE)
+    value = np.where(time >= done, code, calibration.IDLE_CODE)
     for bit in range(5):
         waves[f"code{bit}"] = np.where((value >> bit) & 1, VDD, 0.0)
     return logic.Waves(Plot(time, waves), VDD), start, float(time[-1])
@@ -115,7 +116,7 @@ def test_search_on_time():
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"done_edge": logic.SEARCH_EDGES + 3}, "clock edge 431"),
+    ({"done_edge": calibration.SEARCH_CYCLES + 3}, "clock edge 431"),
     ({"code": 20}, "code 20"),
     ({"osc_en_after_done": True}, "OSC_EN high after DONE"),
 ])
