@@ -167,8 +167,8 @@ A transient whose operating point is solved with OSC_EN already high (the track 
 
 ## Current-reuse replica chopped at its gates
 
-The first form of the fourth cut's oscillator stacked a PMOS pair (W 3 L 15 um each, body at the common source, the density of M3) on an NMOS pair (W 0.5 L 20 um each, body at VSSA, the density of M1) with I_F through both. The drains carried one MIM unit of 22 um each to VSSA, a common-mode loop set the NMOS gates' level, and V_D and the threshold came from one res_high_po ladder driven by a PTAT current (a weak-inversion pair at a density ratio of 8 across twelve units of the ladder's resistor, so x = V_D / (2 n UT) stays near 0.3 at every temperature). The ramp was reversed by swapping both pairs' gates between the ladder's taps, so that the pairs' offsets cancel to first order, and a four-input comparator with its threshold taps swapped by the same phase cancelled its own.
+The first form of the fourth cut's oscillator stacked a PMOS pair (W 3 L 15 um each, body at the common source, the density of M3) on an NMOS pair (W 0.5 L 20 um each, body at VSSA, the density of M1) with I_F through both. The drains carried one MIM unit of 22 um each to VSSA, a common-mode loop set the NMOS gates' level, and V_D and the threshold came from one res_high_po ladder driven by a PTAT current (a weak-inversion pair at a density ratio of 8 across fourteen units of the ladder's resistor, so x = V_D / (2 n UT) stays near 0.3 at every temperature). The ramp was reversed by swapping both pairs' gates between the ladder's taps, so that the pairs' offsets cancel to first order, and a four-input comparator with its threshold taps swapped by the same phase cancelled its own.
 
-It oscillated from OSC_EN at 38.9 kHz with 4.6 nA and drew 4.8 uA, but a candidate netlist simulated alone at tt with C_OSC doubled gave a period share of 13.4 % that does not scale with C_OSC, against 0.5 %. The differential ramp jumps 1.8 mV of its 20 mV span onto the side it was heading at every swap, and adding MOS dummies of the opposite phase on the drains moved that to only 1.5 mV. The jump is the charge stored in the long channels: each replica device carries about 2.3 nA with a transit time of a few hundred nanoseconds, and a swap moves its current by about 30 %, so each drain gets about 1 fC against about 17 fC of ramp charge per half period. The jump does not scale with C_OSC, and the transit time does not follow gm/C over temperature. The comparator's own delay was about 200 ns on top of it.
+It oscillated from OSC_EN at 38.9 kHz with 4.6 nA and drew 5.8 uA, but a candidate netlist simulated alone at tt with C_OSC doubled gave a period share of 13.4 % that does not scale with C_OSC, against 0.5 % (15.8 % at 4.7 uA with a slower two-stage comparator). The differential ramp jumps 1.8 mV of its 20 mV span onto the side it was heading at every swap, and adding MOS dummies of the opposite phase on the drains moved that to only 1.5 mV. The jump is the charge stored in the long channels: each replica device carries about 2.3 nA with a transit time of a few hundred nanoseconds, and a swap moves its current by about 30 %, so each drain gets about 1 fC against about 17 fC of ramp charge per half period. The jump does not scale with C_OSC, and the transit time does not follow gm/C over temperature. The comparator's own delay was about 200 ns on top of it.
 
 Swapping at the gates therefore cannot meet the period budget at these currents and channel lengths. The replica's devices must keep their currents through the swap, with the ramp reversed at the drains, and the pair offsets, which then enter f_OSC to first order (about 1 mV of offset against about 20 mV of V_D), must be cancelled by a slower swap that a whole number of periods in every counting window averages. The comparator needs about ten times its speed at the same current. The oscillator of the third cut stays in the design until that form meets osc_scale, and the candidate was not committed.
