@@ -6,7 +6,7 @@ CORE_CONFIG := signoff/orrbq_core.toml
 DRAWN := orrbq_ssf orrbq_fvf orrbq_branch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build netlist layout picture rtl model yield cal test sections osc-sweep early-en track-ends crossings supply plots clean flow
+.PHONY: all build netlist layout picture mim-unit rtl model yield cal test sections osc-sweep early-en track-ends crossings supply plots clean flow
 CROSSINGS := ss_plow,ff_lowv,ff_phigh,sf_cold,fs_hot,ss_hot,ff_cold
 
 all: cal
@@ -31,6 +31,13 @@ build/layout/drawn: layout/orrbq_core.tcl
 
 picture: layout
 	klayout -zz -r layout/picture.py
+
+# one kit MIM unit extracted alone, bare and drawn as in the arrays
+mim-unit:
+	@rm -rf build/mim_unit && mkdir -p build/mim_unit
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_unit.tcl >build/mim_unit/magic.log 2>&1 </dev/null
+	@grep -E '^mim_[a-z0-9_]+ = ' build/mim_unit/magic.log || true
+	@grep -q '^mim_pair30_a_b_ratio_pct = ' build/mim_unit/magic.log || { echo "magic printed no mim_pair30_a_b_ratio_pct, see build/mim_unit/magic.log"; exit 1; }
 
 rtl: build/rtl/orrbq_cal.vvp
 

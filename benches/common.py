@@ -52,6 +52,21 @@ OSCILLATOR_STEP = "50n"
 
 
 INCLUDES = ("orrbq_core.spice", "orrbq_analog.spice")
+UNDRAWN = ("orrbq_dac", "orrbq_osc")
+
+
+def undrawn_includes(setting, cells=UNDRAWN):
+    """Upper levels, and the schematic netlists of the blocks that the configuration does not list."""
+    listed = Path(setting.netlist).read_text()
+    names = list(INCLUDES)
+    for cell in cells:
+        if re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", listed):
+            continue
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing: run make netlist")
+        names.append(str(path))
+    return names
 
 
 def deck(setting, title, body, control, includes=INCLUDES):

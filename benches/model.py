@@ -16,20 +16,7 @@ CUTOFF_HZ = (237.5, 262.5)
 # alone with ideal bias reads 2.3 to 2.7 % higher in cutoff
 SECTION_NODES = "v(vin) v(xip.xcore.o_s) v(vout) v(sig)"
 
-# oscillator run from the filter's operating point: OSC_EN rises at 10 us
-# and f_OSC settles within 0.15 ms, where a run whose operating point has the
-# oscillator enabled drifts for over 3 ms
-def oscillator_bench():
-    """The track bench's circuit with OSC_EN rising at 10 us and no kick."""
-    text = track.BENCH
-    for old, new in (("voe oe 0 {vdd}", "voe oe 0 pwl(0 0 10u 0 10.1u {vdd})"),
-                     ("vki ki 0 dc 0 pwl(0 {vdd} 244u {vdd} 244.01u 0)", "vki ki 0 0")):
-        if old not in text:
-            raise common.BenchError(f"the track bench has no line '{old}'")
-        text = text.replace(old, new)
-    return text
-
-
+# oscillator run: code, step time and counting window
 STEPS = ((16, 0.0, 0.2e-3, 0.7e-3), (0, 0.7e-3, 1.0e-3, 1.7e-3), (31, 1.7e-3, 2.0e-3, 2.5e-3))
 
 # model run: every code in turn for the search
@@ -115,7 +102,7 @@ def windows(time, wave, level, spans):
 def oscillator(setting):
     """f_OSC at codes 16, 0 and 31 in one transient of orrbq_analog."""
     sources = stepped_codes([(code, start) for code, start, _, _ in STEPS])
-    body = oscillator_bench() + sources + "\n" + common.OSCILLATOR_OPTIONS + "\n"
+    body = track.BENCH + sources + "\n" + common.OSCILLATOR_OPTIONS + "\n"
     control = f"save v(osc)\ntran 0.2u {STEPS[-1][3]} 0 {common.OSCILLATOR_STEP}\nwrite oscillator.raw v(osc)"
     common.run(setting, "oscillator", common.deck(setting, "model oscillator", body, control))
     plot = common.plots(setting, "oscillator.raw")[0]

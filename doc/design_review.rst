@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, and the first cut and the revised plan were reviewed again before the second. Each case below held for the plan as it then stood. The table gives the failing case, its severity, the change made or the reason for none, and the run that covers it. Results of those runs are in ``doc/review.md``.
+The plan was reviewed twice before and during the first cut, and the first cut and the revised plan were reviewed again before the second. The third cut and the plan for the operating range were reviewed before the fourth (S1 to S8, W1 to W5). Each case below held for the plan as it then stood. The table gives the failing case, its severity, the change made or the reason for none, and the run that covers it. Results of those runs are in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,68 @@ The plan was reviewed twice before and during the first cut, and the first cut a
      - medium
      - M3 was not moved (see R1), so M4 kept its size.
      - dc bench at every corner and over 30 mismatch samples at ss_cold and ff_hot
+   * - S1
+     - The extraction counts the metal4 cover over the metal3 plate of every MIM unit as a parasitic beside the device (one 30 um unit: 79 fF beside 1.82 pF), and C_OSC, a schematic capacitor, was centred against the filter's extracted capacitors, so the calibrated cutoff on silicon would sit about 4.3 % high.
+     - high
+     - Shown with one unit extracted alone (make mim-unit). C_OSC drawn from 22 um units in the filter arrays' style is part of the new oscillator, which is not in the design yet.
+     - make mim-unit; the track bench on the drawn oscillator
+   * - S2
+     - The oscillator does not follow the filter between the corners (+6.9 % at ff, 1.98 V, 0 C, -9.7 % at fs, 1.62 V, 70 C).
+     - high
+     - Open. A two-type current-reuse replica with V_D from a PTAT ladder was tried twice, chopped at its gates and at its drains, and neither meets the period budget (doc/failures.md). The third cut's oscillator stays.
+     - track bench at the ten corners, osc_scale, cal bench at ss_hot and ff_cold
+   * - S3
+     - The branch is dead at sf, 1.62 V, 0 C and short at fs, 1.62 V, 70 C.
+     - high
+     - Open, for the fifth cut.
+     - dc, startup and noise benches at sf_cold and fs_hot
+   * - S4
+     - VCM spans 0.278 V over the three corners against 0.55 to 0.80 V.
+     - medium
+     - Open, for the fifth cut.
+     - dc bench at the ten corners
+   * - S5
+     - The tracking row reads the oscillator before it settles.
+     - medium
+     - The track bench starts from the filter's operating point, raises OSC_EN at 10 us and measures f_OSC over 1.0 to 2.0 ms after it, with a 20 ns step.
+     - tracking row; osc_settle_pct printed by the track bench
+   * - S6
+     - The cal bench takes 21 to 22.5 CPU minutes a corner against 10.
+     - medium
+     - Open, for the fifth cut.
+     - cal bench's cpu_minutes, CI's wall time
+   * - S7
+     - The trimmed cutoff is centred 1 % high.
+     - low
+     - Open. The centring waits for the new oscillator, whose C_OSC sets it.
+     - make yield
+   * - S8
+     - The sign-off table says "met on the schematic" for rows run on the extracted core.
+     - low
+     - Checked: the run folder's netlists are the extracted ones, so the label is the command's. Kept as a 'tool:' row in signoff/pending.
+     - none
+   * - W1
+     - Small MIM units do not follow the filter's capacitor corner (a 3.12 um unit moves about ±19 % against ±12 %).
+     - high
+     - Both candidate oscillators use units of 22 um with static replica gates. Not in the design yet.
+     - track bench at ss_plow and ff_phigh, osc_scale
+   * - W2
+     - The measured temperature drift is the pair's compression, x / tanh x with x near 0.77.
+     - high
+     - V_D from a PTAT current through the ladder keeps x near 0.3 in both candidates. Not in the design yet.
+     - track bench at tt at 0 and 70 C, at ss_hot and ff_cold
+   * - W3
+     - Alternating N and P ramps would need I_F folded through an NMOS mirror, whose gain error enters the ratio.
+     - high
+     - Both candidates are current-reuse stacks.
+     - tracking row
+   * - W4
+     - The background mode as written neither cancels the leg mismatch nor fits the budget.
+     - high
+     - Open, for the mode's own cut.
+     - the mode's model run over a temperature ramp
+   * - W5
+     - The budgets did not add up (non-gm/C share, n_N's fourth root, the cal bench's step).
+     - medium
+     - Tracking is budgeted as ±0.7 % systematic and 0.4 % random (1 sigma). The non-gm/C share is measured by doubling C_OSC: 13.4 % and 2.9 % at tt for the two candidates, against 0.5 %.
+     - osc_scale, tracking row, cal bench's cpu_minutes

@@ -34,7 +34,7 @@ Unless a line says otherwise, every figure below comes from `signoff run signoff
 | THD, 175 mVpp at 50 Hz (thd) | at most -40 dB | -42.8 dB | -41.7 dB | -46.6 dB | met |
 | HD2, HD3 (thd) | | -45.1, -46.5 dB | -44.9, -44.7 dB | -48.2, -51.7 dB | printed |
 | Noise, 0.5 to 200 Hz (noise) | at most 60 uV | 45.1 uV | 49.6 uV | 49.8 uV | met, stretch of 40 uV missed |
-| Tracking, 30 samples at ss_cold (track) | within 2.5 % | | -1.47 to +1.83 % | | met |
+| Tracking, 30 samples at ss_cold (track, settled start) | within 2.5 % | | +1.87 to +5.76 % | | missed, pending |
 | Start-up after the supply ramp (startup) | at most 9.5 ms | 5.05 ms | 8.39 ms | 5.23 ms | met |
 | Phase margin of the VT loop (loop) | at least 60 deg | 83.6 deg | 91.3 deg | 82.3 deg | met |
 | Least window of the stack (dc) | at least 3 UT | 4.61 UT | 4.33 UT | 3.27 UT | met |
@@ -56,7 +56,7 @@ Unless a line says otherwise, every figure below comes from `signoff run signoff
 
 The filter's own five-step search (thd and noise benches) ends at code 15 at tt, 18 at ss_cold and 13 at ff_hot, with 249.4, 247.2 and 248.0 Hz. The first form of the extracted core ended at code 31 at ss_cold, where VT's headroom collapsed above about code 20; the undegenerated VT amplifier halved VT's rise above its reference with the code, and the search's code 24 now gives 270.4 Hz at ss_cold.
 
-Over the 30 mismatch samples of the tracking row at ss_cold and code 16, f_OSC spans 59.3 to 61.9 kHz (sigma 0.90 %) and the filter's cutoff 233.1 to 239.7 Hz (sigma 0.70 %), and their ratio lies within -1.47 and +1.83 % of 1/256 (sigma 0.69 %). A 300-sample run of the filter alone at ss_cold on the schematic (`signoff sim signoff/orrbq.toml filter_ac --corner ss_cold --samples 300`, before the layout keys were added) gave a cutoff sigma of 1.73 %, of which a regression puts 0.14 % on the I1:I2 split and the rest on the DAC leg, which the oscillator shares.
+The tracking row is judged from a settled oscillator. The track bench solves the filter's operating point with OSC_EN low, raises OSC_EN at 10 us, as the calibration does, and measures f_OSC over 1.0 to 2.0 ms after the edge with a 20 ns step. Over the 30 mismatch samples at ss_cold and code 16 (`signoff sim signoff/orrbq.toml track --corner ss_cold` on the working tree of commit dc661bc, extracted core, DAC and oscillator on their schematics), f_OSC spans 57.1 to 59.9 kHz (sigma 576 Hz) and the filter's cutoff 233.1 to 239.7 Hz (sigma 1.67 Hz), and their ratio lies from +1.87 to +5.76 % of 1/256 (sigma 0.79 %), so 15 samples miss. Every sample's f_OSC was within 0.17 % of its final value 0.3 ms after the edge. The earlier track bench solved its operating point with OSC_EN high and read f_OSC at 2.5 to 3.0 ms while it was still falling, which gave 59.3 to 61.9 kHz and a ratio of -1.47 to +1.83 % in the run of commit 5850947. The systematic part belongs to the third cut's oscillator, whose replacement is pending. A 300-sample run of the filter alone at ss_cold on the schematic (`signoff sim signoff/orrbq.toml filter_ac --corner ss_cold --samples 300`, before the layout keys were added) gave a cutoff sigma of 1.73 %, of which a regression puts 0.14 % on the I1:I2 split and the rest on the DAC leg, which the oscillator shares.
 
 The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 21.0, 21.0 and 22.5 CPU minutes at tt, ss_cold and ff_hot in this run (its `cpu_minutes` figure) and 17.4, 19.1 and 19.0 in the run of commit 9de5ab3, against a budget of 10, which stands in the pending list. The whole sign-off run of commit 5850947 took about 28 minutes on 8 cores and that of 9de5ab3 20.1 minutes, and `.ci/run` on a clean clone of commit 37ab2a4, with both configurations, took 1361 s.
 
@@ -108,6 +108,21 @@ Each block's shortest bench ran once on the extracted core at five crossed corne
 
 The branch stops working at sf_cold, where VT reaches VDDA and the FVF follower M3 loses its window, and at fs_hot the FVF shunt M4 and the source P1 lose theirs. Start-up stays within 8.7 ms wherever the branch works. Tracking at code 16 misses 2.5 % at ss_plow, ff_phigh and fs_hot, where the MIM corner moves the cutoff more than f_OSC, and at ss_hot and ff_cold, where the PMOS replica drifts against the filter with temperature. The cal bench at those two corners (`signoff sim benches/crossings.toml cal --corner ss_hot,ff_cold --samples 0`, same tree) ends at 240.3 Hz at ss_hot, where the search reaches code 23, and at 265.3 Hz at ff_cold, above the 262.5 Hz limit. doc/failures.md gives the cause and three changes that were tried. These cases stand in the pending list.
 
+### Filter weights
+
+The cutoff follows the gm of four devices, the SSF follower M1 and shunt M2 (NMOS) and the FVF follower M3 and shunt M4 (PMOS). Each device's weight is the cutoff's sensitivity to its gm (d ln fc over d ln gm) at code 16, and w_N and w_P are the sums over the NMOS and the PMOS devices. The weights bench steps one capacitor at a time by 2 %, which acts on its section as the same step of that device's gm, and takes the step from the section's ω0 as measured. The figures below come from the extracted core, with the DAC and the oscillator on their schematics, at tt (`signoff sim signoff/orrbq.toml weights --corner tt` on the working tree of commit dc661bc, whose circuit is that of 9de5ab3). The same bench on the schematic (`--schematic`) gives w_N 0.524 and w_P 0.475.
+
+| Device | Type | Weight |
+|---|---|---|
+| M1, SSF follower | NMOS | 0.477 |
+| M2, SSF shunt | NMOS | 0.045 |
+| M3, FVF follower | PMOS | 0.452 |
+| M4, FVF shunt | PMOS | 0.020 |
+| w_N, M1 and M2 | NMOS | 0.522 |
+| w_P, M3 and M4 | PMOS | 0.473 |
+
+The cutoff at code 16 is 255.58 Hz in this run. f_OSC can follow the cutoff across the sf and fs skews and over temperature only if the oscillator's gm moves with these two weights, so the two-type replica of the fourth cut's oscillator must copy w_N and w_P.
+
 ### Drawn core
 
 The core's three cells are drawn by one Magic script, `layout/orrbq_core.tcl` (`make layout`, described in `doc/layout.md`), and judged in signoff/orrbq_core.toml: DRC in KLayout's deck and Magic, LVS in netgen and extraction with capacitance only, all clean (`signoff run signoff/orrbq_core.toml -v` of commit 5850947, SIGNOFF PASS). Their areas are 125,770 um2 for orrbq_ssf, 158,970 um2 for orrbq_fvf and 245,290 um2 for orrbq_branch, 0.53 mm2 in all, most of it the MIM arrays. The noise of the extracted core at the code that the filter's own search finds (bench core_noise of the same run) is 45.1, 49.6 and 49.8 uV at tt, ss_cold and ff_hot, against 60 uV.
@@ -115,6 +130,19 @@ The core's three cells are drawn by one Magic script, `layout/orrbq_core.tcl` (`
 ![The three drawn cells](doc/layout.png)
 
 Magic's extraction adds about 5 % to every MIM capacitor, so the extracted cutoff at a given code is about 5 % lower than the schematic's, and C_OSC was set on the extracted core.
+
+### MIM units in the extraction
+
+The extraction that signoff uses (Magic with the kit's sky130A rules) counts the metal4 cover over the metal3 plate of every MIM unit as a parasitic capacitor between the two plates, beside the device, although the capm plate lies between them and shields it. `make mim-unit` draws single units of cap_mim_m3_1 with `layout/mim_unit.tcl`, once as the kit's generator leaves them and once with the straps and gap tracks of the filter's arrays, and extracts them in the same way. The device figure is the kit model's nominal value, 2 fF/um2 over the drawn sides plus 0.15 um. The figures below come from the extracted layouts of those units (`make mim-unit` on the working tree of commit dc661bc).
+
+| Unit | Device | Device and parasitic | Increase |
+|---|---|---|---|
+| generator's unit, 30 um, nothing added | 1818.04 fF | 1897.03 fF | 4.345 % |
+| 30 um, drawn as in the arrays | 1818.04 fF | 1900.23 fF | 4.521 % |
+| 22 um, drawn as in the arrays | 981.24 fF | 1026.86 fF | 4.649 % |
+| two 30 um units in series, drawn as in the arrays | 909.02 fF | 950.28 fF | 4.539 % |
+
+The untrimmed cutoff and the noise figures of the extracted core carry this count, about +4.3 to +4.6 % of every capacitor. The calibrated cutoff does not carry it once the oscillator's capacitor is drawn like the filter's, because C_OSC then gains the same share and f_OSC falls with the cutoff.
 
 ## Use
 
@@ -140,13 +168,14 @@ Other tools are used where the machine has them: ngspice 45 with d_cosim and OSD
 | `make plots` | the datasheet's plots from the noise, thd and model benches and the yield record |
 | `make layout` | draws orrbq_ssf, orrbq_fvf and orrbq_branch in Magic into `build/layout` |
 | `make picture` | the drawn cells rendered into `doc/layout.png` |
+| `make mim-unit` | single MIM units drawn and extracted in Magic into `build/mim_unit`, device and parasitic capacitance |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, the sources of the leaf cells |
-| `layout/` | Magic script that draws the core's three cells, and the picture script (`doc/layout.md`) |
+| `layout/` | Magic scripts that draw the core's three cells and the single MIM units, and the picture script (`doc/layout.md`) |
 | `spice/` | upper levels: `orrbq_core`, `orrbq_analog`, `orrbq`, and the d_cosim wrapper of the logic |
 | `rtl/` | calibration logic |
 | `benches/` | ngspice decks and the command benches in Python, and the configurations of the crossed corners and the yield record |

@@ -43,7 +43,7 @@ Every figure in this table comes from `signoff run signoff/orrbq.toml -v` of com
 | start-up after the supply ramp (startup) | at most 9.5 ms | 5.05 ms | 8.39 ms | 5.23 ms | extracted core |
 | THD, 175 mVpp at 50 Hz (thd) | at most -40 dB | -42.8 dB | -41.7 dB | -46.6 dB | extracted core |
 | input-referred noise, 0.5 to 200 Hz (noise) | at most 60 uV, stretch 40 uV | 45.1 uV | 49.6 uV | 49.8 uV | extracted core |
-| cutoff over f_OSC at code 16, error from 1/256, 30 samples (track) | within 2.5 % | | -1.47 to +1.83 % | | extracted core |
+| cutoff over f_OSC at code 16, error from 1/256, 30 samples (track, settled start) | within 2.5 % | | +1.87 to +5.76 %, missed | | extracted core, track bench alone on the working tree of commit dc661bc |
 | phase margin of the VT loop (loop) | at least 60 deg | 83.6 deg | 91.3 deg | 82.3 deg | extracted core |
 | least window of the stack (dc) | at least 3 UT | 4.61 UT | 4.33 UT | 3.27 UT | extracted core |
 | least window, 30 samples at ss_cold and ff_hot (dc) | at least 3 UT | | 3.13 UT | | extracted core |
@@ -187,6 +187,6 @@ These figures are not met and stand in `signoff/pending`, with the changes tried
 | VCM (dc bench) | 0.808, 0.924 and 0.646 V at tt, ss_cold and ff_hot | 0.55 to 0.80 V |
 | crossed corners (`make crossings`, commit 9de5ab3) | the branch is dead at sf (1.62 V, 0 C, passives low), the FVF shunt and the SSF source leave their windows at fs (1.62 V, 70 C, passives high), tracking at code 16 misses 2.5 % at five crossed corners, and calibration ends at 265.3 Hz at ff, 1.98 V and 0 C | every corner as the three above |
 | CPU time of the cal bench | 17.4 to 19.1 minutes a corner (commit 9de5ab3), 21.0 to 22.5 in the sign-off run of commit 5850947 | at most 10 minutes |
-| tracking judged from a settled oscillator | the track bench measures f_OSC over 2.5 to 3.0 ms, about 1.3 % above its settled value at tt | a settled start |
+| tracking over 30 samples at ss_cold, from a settled oscillator (track bench on the working tree of commit dc661bc) | +1.87 to +5.76 % (sigma 0.79 %), 15 samples outside | within 2.5 % |
 
 The oscillator needs a replica that follows both follower types over temperature and a mirror whose lag does not set its period, and VCM needs a level source of its own. The DAC, the oscillator and the logic are not drawn, so their figures come from the schematic and the RTL.

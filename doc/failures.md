@@ -163,7 +163,7 @@ With natural frequency and Q drawn as one log-quadratic curve through codes 0, 1
 
 ## Oscillator drift from an enabled operating point
 
-A transient whose operating point is solved with OSC_EN already high (the track bench's) starts the oscillator near 185 kHz at tt, and f_OSC at code 16 is still falling through 66.3, 65.5 and 65.1 kHz at 2.25, 2.5 and 2.75 ms. From the filter's operating point with OSC_EN raised at 10 us, f_OSC settles within 0.15 ms to 64.4 to 64.5 kHz and holds there. The track bench measures over 2.5 to 3.0 ms, so its f_OSC reads about 1.3 % high at tt and its ratio error about 1.3 % low. The calibration's own start drifts the same way: orrbq_analog at code 16 from a 10 us supply ramp, with OSC_EN and KICK as the logic drives them, overshoots to 160 kHz during the kick and averages about 65.0 kHz over the first counting window (2.56 to 4.51 ms, 126 edges), 0.8 % above the settled value, and reaches it only after about 4 ms (a copy of the track deck at tt, schematic oscillator, extracted core). The model bench uses the second start. The track bench is left as it is for now, because the tracking row has been judged on it since the first cut, and its start is listed in signoff/pending.
+A transient whose operating point is solved with OSC_EN already high (the track bench's) starts the oscillator near 185 kHz at tt, and f_OSC at code 16 is still falling through 66.3, 65.5 and 65.1 kHz at 2.25, 2.5 and 2.75 ms. From the filter's operating point with OSC_EN raised at 10 us, f_OSC settles within 0.15 ms to 64.4 to 64.5 kHz and holds there. The track bench measured over 2.5 to 3.0 ms, so its f_OSC read about 1.3 % high at tt and its ratio error about 1.3 % low. The calibration's own start drifts the same way: orrbq_analog at code 16 from a 10 us supply ramp, with OSC_EN and KICK as the logic drives them, overshoots to 160 kHz during the kick and averages about 65.0 kHz over the first counting window (2.56 to 4.51 ms, 126 edges), 0.8 % above the settled value, and reaches it only after about 4 ms (a copy of the track deck at tt, schematic oscillator, extracted core). The model bench uses the second start. The track bench now takes the second start as well and measures f_OSC over 1.0 to 2.0 ms after OSC_EN rises, with a 20 ns step. At tt and 27 C it reads 64,217 Hz there, and the same deck with the 50 ns step of the other oscillator runs reads 64,452 Hz, 0.37 % higher (`signoff sim signoff/orrbq.toml track --corner tt --samples 0 --at temp=27` on the working tree of commit dc661bc, extracted core, oscillator on its schematic).
 
 ## Current-reuse replica chopped at its gates
 
@@ -172,3 +172,11 @@ The first form of the fourth cut's oscillator stacked a PMOS pair (W 3 L 15 um e
 It oscillated from OSC_EN at 38.9 kHz with 4.6 nA and drew 5.8 uA, but a candidate netlist simulated alone at tt with C_OSC doubled gave a period share of 13.4 % that does not scale with C_OSC, against 0.5 % (15.8 % at 4.7 uA with a slower two-stage comparator). The differential ramp jumps 1.8 mV of its 20 mV span onto the side it was heading at every swap, and adding MOS dummies of the opposite phase on the drains moved that to only 1.5 mV. The jump is the charge stored in the long channels: each replica device carries about 2.3 nA with a transit time of a few hundred nanoseconds, and a swap moves its current by about 30 %, so each drain gets about 1 fC against about 17 fC of ramp charge per half period. The jump does not scale with C_OSC, and the transit time does not follow gm/C over temperature. The comparator's own delay was about 200 ns on top of it.
 
 Swapping at the gates therefore cannot meet the period budget at these currents and channel lengths. The replica's devices must keep their currents through the swap, with the ramp reversed at the drains, and the pair offsets, which then enter f_OSC to first order (about 1 mV of offset against about 20 mV of V_D), must be cancelled by a slower swap that a whole number of periods in every counting window averages. The comparator needs about ten times its speed at the same current. The oscillator of the third cut stays in the design until that form meets osc_scale, and the candidate was not committed.
+
+## Current-reuse replica chopped at its drains
+
+The second form kept the same stacked pairs with static gates and reversed the ramp at the drains. NMOS switches of W 0.84 L 0.15 um with half-size dummies connected the two drains to two MIM units of 22 um (CA and CB, each to VSSA), and the phase swapped them. One PMOS pair compared CA with a threshold switched between two taps of the ladder (11.1 mV apart), so the comparator's offset moves both trip points alike. The PTAT current was cut to 143 nA by a 36-unit resistor, and the common-mode loop drove the NMOS gates through a mirror that takes about 85 % of the ladder's current at balance, so that the rest sets the NMOS gates near their own level. At OSC_EN, CA and CB were held at the lower tap for about 5 us while the ladder and the common-mode loop settled, and the first half period then started at the threshold.
+
+A candidate netlist simulated alone at tt with 4.7 nA into IOSC (not committed, threshold not yet scaled for 64 kHz) ran at 38.6 kHz and was within 0.01 % of its final frequency 0.3 ms after OSC_EN rose, which the gate-chopped form never reached. It drew 5.8 uA. With C_OSC doubled, 2.9 % of the period did not scale, and 2.4 % with every comparator tail doubled. CA overshot each trip point by about 0.14 mV at 0.874 mV/us, so the comparator's five gain stages take about 155 ns to resolve a crossing, and four crossings a period cost 2.4 %. The chopper moved CA by 0.005 to 0.07 mV at each edge. At ss_cold the same netlist ran at 49.4 kHz with a 79 % share, so its loop does not hold there.
+
+The cause is the comparator. 0.5 % of a 15.6 us period leaves about 20 ns for each crossing, and a continuous-time comparator at about 1.3 uA resolves a ramp of under 1 mV/us in about eight times that. Current alone does not close the gap within the 5 uA budget. The next form keeps the comparator's delay out of the period: a slow loop holds the ramp's measured amplitude to the ladder's step and moves the trip points, so that the delay only shifts where the comparator trips. The third cut's oscillator stays in the design.
