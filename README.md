@@ -43,7 +43,7 @@ Unless a line says otherwise, every figure below comes from `signoff run signoff
 | VT headroom, 30 samples (dc) | at least 10 mV | | 11.2 mV or more | | met |
 | DAC span, I(0)/I(13) and I(31)/I(13) (dac_sweep) | at most 0.70, at least 1.40 | 0.649, 1.486 | 0.649, 1.486 | 0.648, 1.486 | met |
 | VT and VM drift over 100 ms (hold) | at most 10 mV | under 0.5 uV | under 0.5 uV | under 0.5 uV | met |
-| Tracking at codes 0 and 31 without mismatch (`make track-ends`) | within 1 % | -4.67, +2.54 % | -4.32, -10.35 % | -5.60, +3.12 % | missed, pending |
+| Tracking at codes 0 and 31 without mismatch (`make track-ends`, settled start, working tree of commit a6fbd1d) | within 1 % | -3.38, +4.23 % | -2.14, -7.12 % | -4.70, +4.53 % | missed, pending |
 | VCM (dc) | 0.55 to 0.80 V | 0.808 V | 0.924 V | 0.646 V | missed, pending |
 | Model cutoff against the transistors, worst of codes 0, 16 and 31 (model) | within 3 % | -0.11 % | +0.06 % | -0.21 % | met |
 | Model cutoff after the model's search (model) | 237.5 to 262.5 Hz | 255.30 Hz, code 16 | 249.90 Hz, code 19 | 253.60 Hz, code 14 | met |
@@ -101,12 +101,14 @@ Each block's shortest bench ran once on the extracted core at five crossed corne
 | phase margin (loop) | 90.6 deg | 82.5 deg | 84.4 deg | no crossing found | 87.0 deg | 84.8 deg | 82.0 deg |
 | I(0)/I(13), I(31)/I(13) (dac_sweep) | 0.649, 1.486 | 0.648, 1.486 | 0.648, 1.486 | 0.652, 1.486 | 0.645, 1.486 | 0.649, 1.486 | 0.648, 1.486 |
 | start-up (startup) | 7.06 ms | 5.04 ms | 6.58 ms | 25.0 ms | 6.80 ms | 8.62 ms | 4.06 ms |
-| tracking at code 16 (track) | +4.6 % | -0.6 % | -6.0 % | -94 % | -9.7 % | -7.4 % | +6.9 % |
+| tracking at code 16 (track, settled start) | +6.83 % | +1.36 % | -3.38 % | -94.0 % | -7.22 % | -4.95 % | +7.87 % |
 | code and cutoff of the filter's search (noise) | 9, 246.9 Hz | 14, 249.1 Hz | 23, 249.4 Hz | 31, 16.6 Hz | 25, 247.4 Hz | 24, 245.2 Hz | 8, 249.8 Hz |
 | noise (noise) | 45.3 uV | 50.1 uV | 50.5 uV | 1862 uV | 52.3 uV | 52.6 uV | 40.7 uV |
 | cutoff after calibration (cal) | not run | not run | not run | not run | not run | 240.3 Hz, code 23 | 265.3 Hz, code 10 |
 
 The branch stops working at sf_cold, where VT reaches VDDA and the FVF follower M3 loses its window, and at fs_hot the FVF shunt M4 and the source P1 lose theirs. Start-up stays within 8.7 ms wherever the branch works. Tracking at code 16 misses 2.5 % at ss_plow, ff_phigh and fs_hot, where the MIM corner moves the cutoff more than f_OSC, and at ss_hot and ff_cold, where the PMOS replica drifts against the filter with temperature. The cal bench at those two corners (`signoff sim benches/crossings.toml cal --corner ss_hot,ff_cold --samples 0`, same tree) ends at 240.3 Hz at ss_hot, where the search reaches code 23, and at 265.3 Hz at ff_cold, above the 262.5 Hz limit. doc/failures.md gives the cause and three changes that were tried. These cases stand in the pending list.
+
+The tracking row of the table comes from the track bench with its settled start (`make crossings` on the working tree of commit a6fbd1d, same circuit), and the other rows of that run repeat the figures above. The earlier bench, which read f_OSC before it settled, gave +4.6, -0.6, -6.0, -94, -9.7, -7.4 and +6.9 %. At tt the settled ratio error at code 16 is +3.94 % at 0 C, +1.80 % at 27 C and -2.43 % at 70 C (`signoff sim signoff/orrbq.toml track --corner tt --samples 0` with the temperature set, same tree), so the third cut's oscillator drifts by about 6.4 % against the filter over the temperature range.
 
 ### Filter weights
 

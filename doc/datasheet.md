@@ -183,7 +183,7 @@ These figures are not met and stand in `signoff/pending`, with the changes tried
 
 | Item | Figure | Goal |
 |---|---|---|
-| tracking at codes 0 and 31 without mismatch (`make track-ends`, commit 9de5ab3) | -4.67 and +2.54 % at tt, -4.32 and -10.35 % at ss_cold, -5.60 and +3.12 % at ff_hot | within 1 % |
+| tracking at codes 0 and 31 without mismatch (`make track-ends` on the working tree of commit a6fbd1d, settled start) | -3.38 and +4.23 % at tt, -2.14 and -7.12 % at ss_cold, -4.70 and +4.53 % at ff_hot | within 1 % |
 | VCM (dc bench) | 0.808, 0.924 and 0.646 V at tt, ss_cold and ff_hot | 0.55 to 0.80 V |
 | crossed corners (`make crossings`, commit 9de5ab3) | the branch is dead at sf (1.62 V, 0 C, passives low), the FVF shunt and the SSF source leave their windows at fs (1.62 V, 70 C, passives high), tracking at code 16 misses 2.5 % at five crossed corners, and calibration ends at 265.3 Hz at ff, 1.98 V and 0 C | every corner as the three above |
 | CPU time of the cal bench | 17.4 to 19.1 minutes a corner (commit 9de5ab3), 21.0 to 22.5 in the sign-off run of commit 5850947 | at most 10 minutes |
