@@ -160,7 +160,7 @@ The plan was reviewed twice before and during the first cut, and the first cut a
    * - S2
      - The oscillator does not follow the filter between the corners (+6.9 % at ff, 1.98 V, 0 C, -9.7 % at fs, 1.62 V, 70 C).
      - high
-     - Open. A two-type current-reuse replica with V_D from a PTAT ladder was tried twice, chopped at its gates and at its drains, and neither meets the period budget (doc/failures.md). The third cut's oscillator stays.
+     - Open. A two-type current-reuse replica with V_D from a PTAT ladder was tried three times, chopped at its gates, at its drains, and at its drains with a faster comparator, and none meets the period budget (doc/failures.md). The third cut's oscillator stays.
      - track bench at the ten corners, osc_scale, cal bench at ss_hot and ff_cold
    * - S3
      - The branch is dead at sf, 1.62 V, 0 C and short at fs, 1.62 V, 70 C.
@@ -215,5 +215,5 @@ The plan was reviewed twice before and during the first cut, and the first cut a
    * - W5
      - The budgets did not add up (non-gm/C share, n_N's fourth root, the cal bench's step).
      - medium
-     - Tracking is budgeted as ±0.7 % systematic and 0.4 % random (1 sigma). The non-gm/C share is measured by doubling C_OSC: 13.4 % and 2.9 % at tt for the two candidates, against 0.5 %.
+     - Tracking is budgeted as ±0.7 % systematic and 0.4 % random (1 sigma). The non-gm/C share is measured by doubling C_OSC: 13.4 % at tt for the gate-chopped candidate, 2.9 % for the drain-chopped one and 1.06 to 1.26 % for it with a faster comparator, against 0.5 %.
      - osc_scale, tracking row, cal bench's cpu_minutes

@@ -177,6 +177,20 @@ Swapping at the gates therefore cannot meet the period budget at these currents 
 
 The second form kept the same stacked pairs with static gates and reversed the ramp at the drains. NMOS switches of W 0.84 L 0.15 um with half-size dummies connected the two drains to two MIM units of 22 um (CA and CB, each to VSSA), and the phase swapped them. One PMOS pair compared CA with a threshold switched between two taps of the ladder (11.1 mV apart), so the comparator's offset moves both trip points alike. The PTAT current was cut to 143 nA by a 36-unit resistor, and the common-mode loop drove the NMOS gates through a mirror that takes about 85 % of the ladder's current at balance, so that the rest sets the NMOS gates near their own level. At OSC_EN, CA and CB were held at the lower tap for about 5 us while the ladder and the common-mode loop settled, and the first half period then started at the threshold.
 
-A candidate netlist simulated alone at tt with 4.7 nA into IOSC (not committed, threshold not yet scaled for 64 kHz) ran at 38.6 kHz and was within 0.01 % of its final frequency 0.3 ms after OSC_EN rose, which the gate-chopped form never reached. It drew 5.8 uA. With C_OSC doubled, 2.9 % of the period did not scale, and 2.4 % with every comparator tail doubled. CA overshot each trip point by about 0.14 mV at 0.874 mV/us, so the comparator's five gain stages take about 155 ns to resolve a crossing, and four crossings a period cost 2.4 %. The chopper moved CA by 0.005 to 0.07 mV at each edge. With the comparator replaced by an ideal one (a behavioural source without delay, same netlist otherwise), f_OSC rose by 3.0 % to 39.8 kHz and CA turned within 0.012 mV of each trip point, but the chopper still moved CA by -0.083 mV at the top and +0.020 mV at the bottom, which shortens the period by about 0.47 %. At ss_cold the same netlist ran at 49.4 kHz with a 79 % share, so its loop does not hold there.
+A candidate netlist simulated alone at tt with 4.7 nA into IOSC (not committed, threshold not yet scaled for 64 kHz) ran at 38.6 kHz and was within 0.01 % of its final frequency 0.3 ms after OSC_EN rose, which the gate-chopped form never reached. It drew 5.8 uA. With C_OSC doubled, 2.9 % of the period did not scale, and 2.4 % with every comparator tail doubled. CA overshot each trip point by about 0.14 mV at 0.874 mV/us, so the comparator's five gain stages take about 155 ns to resolve a crossing, and four crossings a period cost 2.4 %. The chopper moved CA by 0.005 to 0.07 mV at each edge. With the comparator replaced by an ideal one (a behavioural source without delay, same netlist otherwise), f_OSC rose by 3.0 % to 39.8 kHz and CA turned within 0.012 mV of each trip point, but the chopper still moved CA by -0.083 mV at the top and +0.020 mV at the bottom, which shortens the period by about 0.47 %. At ss_cold the output toggled twice at some crossings and read as 49.4 kHz with a 79 % share. Each edge of Q kicked TA by 50 to 60 mV for about 2 ns through the threshold switches, and the comparator followed the kick. A 50 fF MIM capacitor on TA removes it without loading CA.
 
 The cause is the comparator. 0.5 % of a 15.6 us period leaves about 20 ns for each crossing, and a continuous-time comparator at about 1.3 uA resolves a ramp of under 1 mV/us in about eight times that. Current alone does not close the gap within the 5 uA budget. The next form keeps the comparator's delay out of the period: a slow loop holds the ramp's measured amplitude to the ladder's step and moves the trip points, so that the delay only shifts where the comparator trips. The chopper's kicks at the two edges must also be brought to the same sign and size, so that they cancel over a period. The third cut's oscillator stays in the design.
+
+## Faster comparator for the drain-chopped replica
+
+The third attempt at the period budget kept the drain-chopped stack and rebuilt its comparator: four gain stages of diode and cross-coupled loads (gain 3 to 6 each) with near-minimum devices at L 0.2 to 0.25 um, the larger tails on the last stage, the three-mirror output, 50 fF on TA, and the PB reference cut to about 150 nA. A candidate netlist simulated alone (not committed, threshold still set for about 38 kHz) gave the following, with the comparator's fixed delay taken from ramps at two slopes on its own testbench.
+
+| Corner | Period share not scaling with C_OSC | Comparator current | Oscillator current |
+|---|---|---|---|
+| tt | 1.07 % | 2.25 uA | 3.05 uA |
+| ss_cold | 1.06 % | 1.9 uA | 2.62 uA |
+| ff_hot | 1.26 % | 2.72 uA | 3.68 uA |
+
+The comparator now takes about 32 ns a crossing at tt, against 154 ns before. With the chopper's dummies kept the share is 1.37, 1.34 and 1.59 %. An ideal comparator in the same netlist leaves 0.43, 0.49 and 0.37 %, and 0.32 % at tt without the dummies, so the chopper and the common-mode loop use most of the 0.5 % before the comparator adds anything. Across the chain sizes, latch stages and mirror ratios that were tried, the delay times the comparator's current stayed near 75 ns uA (21 ns at 3.9 uA, 38 ns at 1.9 uA), because the stages slew and their saturated nodes recover. At 64 kHz the share would be about 1.65 times larger, near 1.8 %.
+
+The budget of 0.5 % needs about 10 ns a crossing and a chopper share under 0.2 %, which a continuous-time comparator cannot give within 5 uA. After three attempts osc_scale stays open with 1.06 % as its best figure. The next form has to remove the comparator's delay from the period rather than shorten it, for example by holding the ramp's sampled amplitude to the ladder's step with a slow loop.
