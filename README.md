@@ -22,7 +22,7 @@ orrbq is a self-tuning fourth-order 250 Hz low-pass filter for the ECG front end
 
 ## Results
 
-Unless a line says otherwise, every figure below comes from `signoff run signoff/orrbq.toml -v` of commit 5850947 on this machine, whose circuit is that of 9de5ab3, at the three corners of the locked limits (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with resistors and capacitors high, ff_hot at 1.98 V and 70 C with them low). orrbq_ssf, orrbq_fvf and orrbq_branch run from their extracted layouts (capacitance only), and the DAC, the oscillator and the logic from their schematics, so every figure is from the extracted core with the rest on the schematic, except the model rows, which come from the Verilog-A model fitted to those simulations, and the logic and flow rows, which come from the RTL and the routed logic. The run ended SIGNOFF PASS.
+Unless a line says otherwise, every figure below comes from `signoff run signoff/orrbq.toml -v` of commit 5850947 on this machine, whose circuit is that of 9de5ab3, at the three corners of the locked limits (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with resistors and capacitors high, ff_hot at 1.98 V and 70 C with them low). orrbq_ssf, orrbq_fvf and orrbq_branch run from their extracted layouts (capacitance only), and the DAC, the oscillator and the logic from their schematics, so every figure is from the extracted core with the rest on the schematic, except the model rows, which come from the Verilog-A model fitted to those simulations, and the logic and flow rows, which come from the RTL and the routed logic. The run ended SIGNOFF PASS. On commit c0dd806, with the tracking row judged from a settled oscillator (see below), the same configuration ends SIGNOFF OPEN, its only open row being tracking, and signoff/orrbq_core.toml ends SIGNOFF PASS (`.ci/run` on a clean clone). The worst-case figure of every other row in that run (its report.json) equals the table's.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The filter's own five-step search (thd and noise benches) ends at code 15 at tt,
 
 The tracking row is judged from a settled oscillator. The track bench solves the filter's operating point with OSC_EN low, raises OSC_EN at 10 us, as the calibration does, and measures f_OSC over 1.0 to 2.0 ms after the edge with a 20 ns step. Over the 30 mismatch samples at ss_cold and code 16 (`signoff sim signoff/orrbq.toml track --corner ss_cold` on the working tree of commit dc661bc, extracted core, DAC and oscillator on their schematics), f_OSC spans 57.1 to 59.9 kHz (sigma 576 Hz) and the filter's cutoff 233.1 to 239.7 Hz (sigma 1.67 Hz), and their ratio lies from +1.87 to +5.76 % of 1/256 (sigma 0.79 %), so 15 samples miss. Every sample's f_OSC was within 0.17 % of its final value 0.3 ms after the edge. The earlier track bench solved its operating point with OSC_EN high and read f_OSC at 2.5 to 3.0 ms while it was still falling, which gave 59.3 to 61.9 kHz and a ratio of -1.47 to +1.83 % in the run of commit 5850947. The systematic part belongs to the third cut's oscillator, whose replacement is pending. A 300-sample run of the filter alone at ss_cold on the schematic (`signoff sim signoff/orrbq.toml filter_ac --corner ss_cold --samples 300`, before the layout keys were added) gave a cutoff sigma of 1.73 %, of which a regression puts 0.14 % on the I1:I2 split and the rest on the DAC leg, which the oscillator shares.
 
-The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 21.0, 21.0 and 22.5 CPU minutes at tt, ss_cold and ff_hot in this run (its `cpu_minutes` figure) and 17.4, 19.1 and 19.0 in the run of commit 9de5ab3, against a budget of 10, which stands in the pending list. The whole sign-off run of commit 5850947 took about 28 minutes on 8 cores and that of 9de5ab3 20.1 minutes, and `.ci/run` on a clean clone of commit 37ab2a4, with both configurations, took 1361 s.
+The cal bench simulates the whole IP from the supply ramp through DONE and 20 ms beyond it, then runs .ac at the code found. It took 21.0, 21.0 and 22.5 CPU minutes at tt, ss_cold and ff_hot in this run (its `cpu_minutes` figure) and 17.4, 19.1 and 19.0 in the run of commit 9de5ab3, against a budget of 10, which stands in the pending list. The whole sign-off run of commit 5850947 took about 28 minutes on 8 cores and that of 9de5ab3 20.1 minutes, and `.ci/run` on a clean clone of commit 37ab2a4, with both configurations, took 1361 s. With the track bench's settled start, whose 20 ns step costs about 2.5 CPU minutes a run, `.ci/run` on a clean clone of commit c0dd806 took 1897 s on 8 cores, with up to three other simulations running beside it, against the 30 minutes that CI is given. The signoff run of signoff/orrbq.toml took 1353 s of it for the rows and 306 s for the faults, and it ended SIGNOFF OPEN with the tracking row on the pending list.
 
 ### Cutoff yield through the model
 
