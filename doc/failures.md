@@ -193,6 +193,8 @@ The third attempt at the period budget kept the drain-chopped stack and rebuilt 
 
 The comparator now takes about 32 ns a crossing at tt, against 154 ns before. With the chopper's dummies kept the share is 1.37, 1.34 and 1.59 %. An ideal comparator in the same netlist leaves 0.43, 0.49 and 0.37 %, and 0.32 % at tt without the dummies, so the chopper and the common-mode loop use most of the 0.5 % before the comparator adds anything. Across the chain sizes, latch stages and mirror ratios that were tried, the delay times the comparator's current stayed near 75 ns uA (21 ns at 3.9 uA, 38 ns at 1.9 uA), because the stages slew and their saturated nodes recover. At 64 kHz the share would be about 1.65 times larger, near 1.8 %.
 
-The same candidate was run alone at ten corners with the DAC's current at code 16 of each corner (from the dac_sweep bench) and set against the filter's cutoff at code 16 from the track bench at that corner (extracted core, working tree of commit a6fbd1d). Its cutoff over f_OSC moves by +1.88 % at 0 C and -2.06 % at 70 C against tt at 27 C, where the third cut's oscillator moves by +2.1 and -4.2 %, and over the crossed and locked corners it spans -4.70 % (fs_hot) to +2.66 % (ss_plow) against tt, where the third cut's spans -8.9 to +6.0 %. So the two-type replica with a PTAT ladder halves the drift, but its weights, V_D and the unscaled share were not tuned, and a systematic of about 7 % peak to peak remains against the ±0.7 % that tracking is given. At tt the drift from 0 to 70 C is 3.9 % with this candidate, 3.7 % with an ideal comparator, and 4.5 % with both V_D halved, so neither the comparator nor the compression sets it. Raising V_DN alone from 10 to 14 and 20 ladder units cut it to 3.2 and 2.4 %, so the oscillator needs more NMOS weight over temperature than the filter's measured 0.52 would give it, and the next form sets the weights from the oscillator's own runs at 0 and 70 C rather than from V_D alone.
+The same candidate was run alone at eleven corners, fed by an ideal current source with the DAC's current at code 16 of each corner (dac_sweep bench), and set against the filter's cutoff at code 16 from the track bench at that corner (extracted core, working tree of commit a6fbd1d). Against tt, its cutoff over f_OSC moves by -0.01 % at 0 C and +0.14 % at 70 C, and by +0.22, +0.01, -0.16, -0.50 and -0.71 % at ss_cold, ff_hot, ss_hot, ff_cold and ff_lowv. The third cut's oscillator moves by +2.1 and -4.2 % with temperature and spans -8.9 to +6.0 % over the same corners. Three corners stay outside ±0.7 %: ff_phigh (+1.05 %) and ss_plow (-2.47 %), where the passives are set against the transistors, and fs_hot (-3.59 %), where the branch itself leaves its windows. Between ss_plow and ss_cold, which differ only in the passives, f_OSC moves by 28.0 % with its schematic MIM units (one 22 um unit alone moves by 27.5 %), while the filter's cutoff on the extracted core moves by 24.6 %. The extraction adds capacitance beside the filter's arrays (the metal4 cover counted over every unit, and wire) that does not follow the MIM corner. C_OSC drawn and extracted in the arrays' style carries the same share, so the passive corners are expected to close once the oscillator is drawn, which has not been run.
+
+A first run of these corners fed IOSC through a PMOS mirror from VDDA instead of an ideal source and gave +1.88 and -2.06 % at 0 and 70 C, with a V_DN sweep that seemed to reduce it. The mirror's output moves with the level at IOSC and with temperature, so the current into IOSC must be delivered at the branch's VT level in the design, or the DAC leg's drain conductance enters the ratio. The figures above supersede that run.
 
 The budget of 0.5 % needs about 10 ns a crossing and a chopper share under 0.2 %, which a continuous-time comparator cannot give within 5 uA. After three attempts osc_scale stays open with 1.06 % as its best figure. The next form has to remove the comparator's delay from the period rather than shorten it, for example by holding the ramp's sampled amplitude to the ladder's step with a slow loop.
