@@ -22,6 +22,19 @@ def bench_body(code, signal="vsig sig pre dc 0 ac 1"):
     return SOURCES + signal + "\n" + common.code_sources(code) + "\n"
 
 
+# the SSF's output is read inside the core, so each section's response comes from one .ac
+SECTION_NODES = "v(vin) v(xip.xcore.o_s) v(vout) v(sig)"
+SECTION_AC = "ac dec 200 1 10k"
+
+
+def sections(plot):
+    """Cutoff of the whole filter, and (f0, Q) of the SSF and of the FVF, from an .ac of SECTION_NODES."""
+    inner = plot["v(xip.xcore.o_s)"]
+    return {"fc": response.cutoff_hz(plot.scale, plot["v(vout)"] / plot["v(sig)"]),
+            "ssf": response.section(plot.scale, inner / plot["v(vin)"]),
+            "fvf": response.section(plot.scale, plot["v(vout)"] / inner)}
+
+
 def sweep_cutoff(setting, codes, name="sweep", includes=common.INCLUDES):
     """Cutoff and 1 kHz attenuation from .ac at each code, in one ngspice run."""
     control = []

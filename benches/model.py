@@ -11,11 +11,6 @@ OSCILLATOR_CODES = (0, 16, 31)
 CHECKS = (4, 12, 20, 28)
 CUTOFF_HZ = (237.5, 262.5)
 
-# the sections are measured in place: the FVF shunt's signal current reaches
-# VT's 40 pF and the sink carries it on to the SSF's sources, so a section
-# alone with ideal bias reads 2.3 to 2.7 % higher in cutoff
-SECTION_NODES = "v(vin) v(xip.xcore.o_s) v(vout) v(sig)"
-
 # oscillator run: code, step time and counting window
 STEPS = ((16, 0.0, 0.2e-3, 0.7e-3), (0, 0.7e-3, 1.0e-3, 1.7e-3), (31, 1.7e-3, 2.0e-3, 2.5e-3))
 
@@ -26,24 +21,24 @@ ANALOG_INSTANCE = "xip vdda 0 vin vout vcm iref en osc_en kick code0 code1 code2
 MODEL_INSTANCE = "nip vdda 0 vin vout vcm iref en osc_en kick code0 code1 code2 code3 code4 osc orrbq_model"
 
 
+# the sections are measured in place: the FVF shunt's signal current reaches
+# VT's 40 pF and the sink carries it on to the SSF's sources, so a section
+# alone with ideal bias reads 2.3 to 2.7 % higher in cutoff
 def sweep(setting, codes):
     """Levels, the whole response and each section's response in place, at each code."""
     control = []
     for code in codes:
         control += [common.code_alters(code, setting.vdd), "op",
                     f"write levels_{code}.raw v(vcm) v(vout)",
-                    "ac dec 200 1 10k", f"write sweep_{code}.raw {SECTION_NODES}"]
+                    filter.SECTION_AC, f"write sweep_{code}.raw {filter.SECTION_NODES}"]
     common.run(setting, "sweep", common.deck(setting, "model sweep", filter.bench_body(codes[0]), "\n".join(control)))
     result = {}
     for code in codes:
         level = common.plots(setting, f"levels_{code}.raw")[0]
         ac = common.plots(setting, f"sweep_{code}.raw")[0]
-        inner = ac["v(xip.xcore.o_s)"]
         result[code] = {"vcm": float(np.real(level["v(vcm)"][0])),
                         "vout": float(np.real(level["v(vout)"][0])),
-                        "fc": response.cutoff_hz(ac.scale, ac["v(vout)"] / ac["v(sig)"]),
-                        "ssf": response.section(ac.scale, inner / ac["v(vin)"]),
-                        "fvf": response.section(ac.scale, ac["v(vout)"] / inner)}
+                        **filter.sections(ac)}
     return result
 
 

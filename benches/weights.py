@@ -3,7 +3,6 @@ import re
 from pathlib import Path
 
 from . import common, filter
-from orrbq_meas import response
 
 CODE = 16
 STEP = 0.02
@@ -32,7 +31,6 @@ DEVICES = {
 }
 INSTANCES = {"orrbq_ssf": "xip.xcore.xssf", "orrbq_fvf": "xip.xcore.xfvf"}
 
-SAVED = "v(vout) v(sig) v(vin) v(xip.xcore.o_s)"
 OPERATING_POINT = re.compile(r"(?im)^(m\d_\d+_(?:gm|gmbs|id))\s*=\s*(\S+)")
 
 
@@ -119,15 +117,11 @@ def response_at(setting, name, role=None, names=None):
         includes[0] = core_copy(setting, name, role)
     if role == "m4":
         body += f"cstep_load vout 0 {STEP * LOAD:.6e}\n"
-    control = ["op", *probe_lines(names or {}), "ac dec 200 1 10k", f"write {name}.raw {SAVED}"]
+    control = ["op", *probe_lines(names or {}), filter.SECTION_AC, f"write {name}.raw {filter.SECTION_NODES}"]
     log = common.run(setting, name, common.deck(setting, f"weights {name}", body, "\n".join(control), includes))
-    plot = common.plots(setting, f"{name}.raw")[0]
-    frequency = plot.scale
-    output, internal = plot["v(vout)"], plot["v(xip.xcore.o_s)"]
-    ssf = response.section(frequency, internal / plot["v(vin)"])
-    fvf = response.section(frequency, output / internal)
-    result = {"fc": response.cutoff_hz(frequency, output / plot["v(sig)"]),
-              "f0_ssf": ssf[0], "q_ssf": ssf[1], "f0_fvf": fvf[0], "q_fvf": fvf[1]}
+    measured = filter.sections(common.plots(setting, f"{name}.raw")[0])
+    ssf, fvf = measured["ssf"], measured["fvf"]
+    result = {"fc": measured["fc"], "f0_ssf": ssf[0], "q_ssf": ssf[1], "f0_fvf": fvf[0], "q_fvf": fvf[1]}
     return result, log
 
 
