@@ -160,7 +160,7 @@ The plan was reviewed twice before and during the first cut, and the first cut a
    * - S2
      - The oscillator does not follow the filter between the corners (+6.9 % at ff, 1.98 V, 0 C, -9.7 % at fs, 1.62 V, 70 C).
      - high
-     - Open. A two-type current-reuse replica with V_D from a PTAT ladder was tried three times, chopped at its gates, at its drains, and at its drains with a faster comparator, and none meets the period budget (doc/failures.md). The third cut's oscillator stays.
+     - Open. A two-type current-reuse replica with V_D from a PTAT ladder was tried three times, chopped at its gates, at its drains, and at its drains with a faster comparator, and none meets the period budget (doc/failures.md). The last, set to 65 kHz, drawn and run in the whole IP, tracks the filter without mismatch but stalls in half the mismatch samples at ss_cold, and its drain chopping leaves the replica's offsets in to first order. The third cut's oscillator stays.
      - track bench at the ten corners, osc_scale, cal bench at ss_hot and ff_cold
    * - S3
      - The branch is dead at sf, 1.62 V, 0 C and short at fs, 1.62 V, 70 C.

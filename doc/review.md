@@ -31,7 +31,7 @@ Each finding of the design review (`doc/design_review.rst`) with the test or run
 | V4 trim range | dac_sweep rows, crossings record | met: 0.648 to 0.649 and 1.486. The filter's search at ss_cold ends at code 18, and code 24 gives 270.4 Hz there |
 | V5 FVF window | dc bench at every corner and over 30 samples | met: least window 3.27 UT nominal and 3.13 UT over the samples at ff_hot. VT's headroom at ss_cold is 24.3 mV nominal and 11.2 mV at least over 30 samples |
 | S1 MIM double count | `make mim-unit`, one unit extracted alone | shown: 79.0 fF beside 1818.04 fF (4.35 %) for the generator's 30 um unit, 4.52 % and 4.65 % for 30 and 22 um units drawn as in the arrays. C_OSC drawn in that style waits for the new oscillator. Pending |
-| S2 oscillator between the corners | candidates simulated alone with C_OSC doubled (doc/failures.md) | unmet: the gate-chopped stack leaves 13.4 % of the period unscaled and the drain-chopped stack 2.9 % at tt, 1.06 to 1.26 % at ss_cold, tt and ff_hot with a faster comparator, against 0.5 %. The third cut's oscillator stays. Pending |
+| S2 oscillator between the corners | candidates simulated alone with C_OSC doubled (doc/failures.md) | unmet: the gate-chopped stack leaves 13.4 % of the period unscaled and the drain-chopped stack 2.9 % at tt, 1.06 to 1.26 % at ss_cold, tt and ff_hot with a faster comparator, against 0.5 %. That candidate at 65 kHz in the whole IP (schematic, track bench): +0.25, +1.58 and -0.38 % at tt, ss_cold and ff_hot, +0.64 and -0.46 % at 0 and 70 C, and over 30 samples at ss_cold 15 stalled and the rest lay from -8.1 to +62.9 %. Drawn and extracted it ran at 52.0 kHz instead of 65.2 kHz at tt. The third cut's oscillator stays. Pending |
 | S3 stack at the skew corners | dc, startup and noise benches at sf_cold and fs_hot | open for the fifth cut |
 | S4 VCM | dc bench | open for the fifth cut: 0.808, 0.924 and 0.646 V |
 | S5 settled tracking start | track bench from the filter's operating point, OSC_EN at 10 us, f_OSC over 1.0 to 2.0 ms (`signoff sim signoff/orrbq.toml track` on the working tree of commit dc661bc) | done: f_OSC within 0.17 % of its final value 0.3 ms after the edge in every run. Without mismatch the ratio error is +1.80 % at tt and +1.39 % at ff_hot. The 30 samples at ss_cold now lie from +1.87 to +5.76 % (sigma 0.79 %), 15 outside 2.5 %, so the tracking row is unmet and pending |
