@@ -211,4 +211,6 @@ Over mismatch the candidate fails outright. Of the 30 samples at ss_cold (track 
 
 Two changes were tried alone on the same harness. A comparator with its input pair at W 2 L 1 um and every stage's cross-coupled loads at half the width of its diodes, all at L 0.5 um, never stalled over twelve seeds (55.1 to 66.7 kHz, the replica's offsets remaining), and left 2.31 % of the period not scaling with C_OSC at tt. Reversing the replica's gate drive every fourth period, with the drain switches following and a behavioural divider, kicked CA past its trip point at each reversal, so the comparator toggled twice, as in the gate-chopped form. In the drawn block, taking each unit's plate straight down through the dummy ring and placing the devices that touch CA and CB under the array cut their wire to 11.0 and 9.8 fF (1037.9 and 1036.7 fF in all) with 0.01 fF between them, at 405 by 165 um.
 
+A fifth form was then tried on the same harness only, with a behavioural divider and gates (ngspice digital models) where logic is needed. The replica's gate drive is reversed every eighth rising edge of Q, with the drain switches following so that the ramp keeps its direction. For 3 us after each reversal both drains are parked on GP2 and Q is held, because without the hold the comparator toggled again within a few microseconds of each reversal (the gates' charge is drawn from the ladder's taps, which also give the trip points). It uses the comparator above, ladder units of W 1 L 34.3 um (the same resistance as W 0.35 L 12 um) and the ladder's mirrors at W 40 L 16 um. Its frequency is taken over whole reversal cycles of 16 periods, which hold as many periods of each sign. Without mismatch it ran at 58.7 kHz at ss_cold and 63.0 kHz at tt. Over eight seeds at ss_cold it spanned 57.8 to 59.4 kHz (-1.5 to +1.3 %), against 56.4 to 59.8 kHz with the small ladder units and mirrors and 55.1 to 66.7 kHz over twelve seeds without the reversal. With C_OSC doubled, 4.5 % of its period at tt did not scale. At ss_cold each reversal lengthened its period by 1.2 to 2.3 us. It was not run in the whole IP, at other corners, or drawn.
+
 The design keeps the third cut's oscillator. The next form needs a comparator without near-unity positive feedback on minimum devices, with its offset at 4 sigma inside the ramp span, a replica whose drive sign is reversed slowly enough that the gates' channel charge (time constant near 1 us at L 15 to 20 um and a few nA) costs little, for example once in each half of the counting window, and CA and CB drawn with only a few femtofarads of wire.
