@@ -203,14 +203,14 @@ The budget of 0.5 % needs about 10 ns a crossing and a chopper share under 0.2 %
 
 The candidate of the third attempt was taken into the design as the fourth: its threshold step cut from six ladder units to four, so that it runs near 65 kHz at code 16 with one 22 um unit on each ramp node, a hand-drawn schematic (netgen found it equal to the candidate netlist, 163 devices), and a Magic script that drew it at 409 by 177 um (DRC-clean in Magic and KLayout, LVS-clean in netgen and through signoff's drawn group). The whole-IP runs below used `signoff sim` with the candidate's netlist in place of the oscillator (extracted core, DAC on its schematic) or, for the drawn block, a configuration like signoff/orrbq_osc.toml. The other runs fed the oscillator alone from an ideal current source. None of the candidate's files were committed.
 
-Without mismatch, the schematic candidate in the whole IP was within the tracking limits. Its ratio error at code 16 was +0.25 % at tt, +1.58 % at ss_cold and -0.38 % at ff_hot (track bench), +0.64 and -0.46 % at tt at 0 and 70 C, and codes 0 and 31 were within 0.75 % of code 16 at tt and within 0.9 % at ff_hot. At ss_cold code 31 gave -10.88 % against +1.94 % at code 0. From code 16 to 31 f_OSC rose by 1.357 times, as the leg's current ratio predicts, while the filter's cutoff rose by 1.19 times, because the branch's DAC leg runs out of headroom above about code 20 there. The oscillator's tail also sits 28 mV below VT at code 16 (20 mV above it at tt and 94 mV above at ff_hot), so at ss_cold the leg gives the oscillator 0.85 % more current than it gives the branch. f_OSC was within 0.14 % of its final value 0.3 ms after OSC_EN at tt and ss_cold, but 0.22 % at ff_hot and at tt at 70 C. The cal bench at tt found code 15 and 249.42 Hz, as the third cut's oscillator does, in 26.8 CPU minutes. Run alone from an ideal current source, the oscillator drew 3.03 uA at tt and 4.30 uA at ff_hot, averaged over a period.
+Without mismatch, the schematic candidate in the whole IP was within the tracking limits. Its ratio error at code 16 was +0.25 % at tt, +1.58 % at ss_cold and -0.38 % at ff_hot (track bench), +0.64 and -0.46 % at tt at 0 and 70 C, and codes 0 and 31 were within 0.75 % of code 16 at tt and within 0.9 % at ff_hot. At ss_cold code 31 gave -10.88 % against +1.94 % at code 0. From code 16 to 31 f_OSC rose by 1.357 times, as the leg's current ratio predicts, while the filter's cutoff rose by 1.19 times, because the branch's DAC leg runs out of headroom above about code 20 there. The oscillator's tail also sits 28 mV below VT at code 16 (20 mV above it at tt and 94 mV above at ff_hot), so at ss_cold the leg gives the oscillator 0.85 % more current than it gives the branch. f_OSC was within 0.14 % of its final value 0.3 ms after OSC_EN at tt and ss_cold, but 0.22 % at ff_hot and at tt at 70 C. The cal bench at tt found code 15 and 249.42 Hz, as the third cut's oscillator does, in 26.8 CPU minutes. Run alone from an ideal current source, the oscillator drew 3.03 uA at tt and 4.30 uA at ff_hot, averaged over a period. Run alone with C_OSC doubled, 1.33, 1.53 and 1.59 % of its period at ss_cold, tt and ff_hot did not scale.
 
 Drawn and extracted, it ran at 52.0 kHz at tt instead of 65.2 kHz (osc_track 25.7 %). CA and CB carried 118 and 106 fF of extracted capacitance beside their 981 fF units, of which 46 fF is the unit's own fringe that the filter's units carry too, and the rest wire, mostly the array's gap tracks crossing a row of dummies. Run alone from an ideal source, the extracted netlist gave 51.9 kHz, 62.1 kHz with the extracted capacitance on CA and CB removed, and only 0.7 % more with that on the comparator's nodes, X, Y, TA and the phase nodes removed instead. A ramp of about 7 mV on 1 pF moves only about 7 fC a half period, so CA and CB can carry almost no wire and must not couple to the comparator's first stage (2.4 fF to D0A) or to each other (8.9 fF).
 
 Over mismatch the candidate fails outright. Of the 30 samples at ss_cold (track bench, schematic candidate), 15 stalled, with fewer than 10 edges from 0.3 to 0.6 ms after OSC_EN, and the rest gave ratio errors from -8.1 to +62.9 %. Run alone with an ideal current source and six seeds at ss_cold, the candidate stalls in one and spans 41.4 to 62.3 kHz in the others, against about 60 kHz without mismatch. With an ideal comparator in its place it never stalls but still spans 56.1 to 67.0 kHz, so both the comparator and the rest of the loop fail. The comparator's stages gain through cross-coupled loads at 0.84 to 0.875 of their diodes on devices of W 0.42 L 0.2 um, which mismatch can push past one, so that a stage latches, and its input pair of W 1 L 0.5 um has an estimated offset near 7.5 mV (1 sigma) against a ramp span of 7 mV. Which of the two stops a sample was not separated. The replica's own offsets are not cancelled either. Chopping at the drains with static gates swaps which capacitor a drain charges but not the sign of the drive, so an input offset changes both ramps alike, to first order. With the gate drive reversed in one run and not in another (the drain switches swapped with it, ideal comparator), the mean of the two frequencies for each seed still spans 56.9 to 62.4 kHz, and 57.3 to 62.0 kHz with the common-mode pair at W 2 L 4 um instead of W 0.5 L 1 um. That rest was not split among its sources; the ratio of the ladder's steps and the mirrors that feed the two ladders enter the period to first order, and their units are small for a tracking limit that needs a sigma near 0.6 %.
 
-Two changes were tried alone on the same harness. A comparator with its input pair at W 2 L 1 um and every stage's cross-coupled loads at half the width of its diodes, all at L 0.5 um, never stalled over twelve seeds (55.1 to 66.7 kHz, the replica's offsets remaining), and left 2.31 % of the period not scaling with C_OSC at tt. Reversing the replica's gate drive every fourth period, with the drain switches following and a behavioural divider, kicked CA past its trip point at each reversal, so the comparator toggled twice, as in the gate-chopped form. In the drawn block, taking each unit's plate straight down through the dummy ring and placing the devices that touch CA and CB under the array cut their wire to 11.0 and 9.8 fF (1037.9 and 1036.7 fF in all) with 0.01 fF between them, at 405 by 165 um.
+Two changes were tried alone on the same harness. A comparator with its input pair at W 2 L 1 um and every stage's cross-coupled loads at half the width of its diodes, all at L 0.5 um, never stalled over twelve seeds (55.1 to 66.7 kHz, the replica's offsets remaining), and left 2.31 % of the period not scaling with C_OSC at tt. Reversing the replica's gate drive every second period, with the drain switches following and a behavioural divider, kicked CA past its trip point at each reversal, so the comparator toggled twice, as in the gate-chopped form. In the drawn block, taking each unit's plate straight down through the dummy ring and placing the devices that touch CA and CB under the array cut their wire to 11.0 and 9.8 fF (1037.9 and 1036.7 fF in all) with 0.01 fF between them, at 405 by 165 um.
 
-A fifth form was then tried on the same harness only, with a behavioural divider and gates (ngspice digital models) where logic is needed. The replica's gate drive is reversed every eighth rising edge of Q, with the drain switches following so that the ramp keeps its direction. For 3 us after each reversal both drains are parked on GP2 and Q is held, because without the hold the comparator toggled again within a few microseconds of each reversal (the gates' charge is drawn from the ladder's taps, which also give the trip points). It uses the comparator above, ladder units of W 1 L 34.3 um (the same resistance as W 0.35 L 12 um) and the ladder's mirrors at W 40 L 16 um. Its frequency is taken over whole reversal cycles of 16 periods, which hold as many periods of each sign. Without mismatch it ran at 58.7 kHz at ss_cold and 63.0 kHz at tt. Over eight seeds at ss_cold it spanned 57.8 to 59.4 kHz (-1.5 to +1.3 %), against 56.4 to 59.8 kHz with the small ladder units and mirrors and 55.1 to 66.7 kHz over twelve seeds without the reversal. With C_OSC doubled, 4.5 % of its period at tt did not scale. At ss_cold each reversal lengthened its period by 1.2 to 2.3 us. It was not run in the whole IP, at other corners, or drawn.
+A fifth form was then tried, first alone on the same harness, with a behavioural divider and gates (ngspice digital models) where logic is needed. The replica's gate drive is reversed every eighth rising edge of Q, with the drain switches following so that the ramp keeps its direction. For 3 us after each reversal both drains are parked on GP2 and Q is held, because without the hold the comparator toggled again within a few microseconds of each reversal (the gates' charge is drawn from the ladder's taps, which also give the trip points). It uses the comparator above, ladder units of W 1 L 34.3 um (the same resistance as W 0.35 L 12 um) and the ladder's mirrors at W 40 L 16 um. Its frequency is taken over whole reversal cycles of 16 periods, which hold as many periods of each sign. Without mismatch it ran at 58.7 kHz at ss_cold and 63.0 kHz at tt. Over eight seeds at ss_cold it spanned 57.8 to 59.4 kHz (-1.5 to +1.3 %), against 56.4 to 59.8 kHz with the small ladder units and mirrors and 55.1 to 66.7 kHz over twelve seeds without the reversal. With C_OSC doubled, 4.5 % of its period at tt did not scale. At ss_cold each reversal lengthened its period by 1.2 to 2.3 us. In the whole IP (track bench, extracted core, the candidate's netlist with its behavioural logic driving the switches at 1.62 V at every corner, f_OSC taken over 64 periods, or 48 at ss_cold, of the 1.0 to 2.0 ms window) its ratio error was +0.25 % at tt, +4.39 % at ss_cold and -5.68 % at ff_hot without mismatch, against +0.25, +1.58 and -0.38 % for the fourth form. The share of its period that does not scale was measured at tt only, so which part moves with the corner is not known. Over the 30 mismatch samples at ss_cold in the whole IP, taken the same way, one sample ran at 85.0 kHz (-27.9 %) and the other 29 lay from +0.5 to +11.4 % (sigma 2.1 %), so the harness's eight seeds understated its spread. It was not run at other corners or drawn.
 
 The design keeps the third cut's oscillator. The next form needs a comparator without near-unity positive feedback on minimum devices, with its offset at 4 sigma inside the ramp span, a replica whose drive sign is reversed slowly enough that the gates' channel charge (time constant near 1 us at L 15 to 20 um and a few nA) costs little, for example once in each half of the counting window, and CA and CB drawn with only a few femtofarads of wire.
