@@ -201,7 +201,7 @@ The budget of 0.5 % needs about 10 ns a crossing and a chopper share under 0.2 %
 
 ## Drain-chopped stack in the whole IP, drawn and over mismatch
 
-The candidate of the third attempt was taken into the design as the fourth: its threshold step cut from six ladder units to four, so that it runs near 65 kHz at code 16 with one 22 um unit on each ramp node, a hand-drawn schematic (netgen found it equal to the candidate netlist, 163 devices), and a Magic script that drew it at 409 by 177 um (DRC-clean in Magic and KLayout, LVS-clean in netgen and through signoff's drawn group). The whole-IP runs below used `signoff sim` with the candidate's netlist in place of the oscillator (extracted core, DAC on its schematic) or, for the drawn block, a configuration like signoff/orrbq_osc.toml. The other runs fed the oscillator alone from an ideal current source. None of the candidate's files were committed.
+The candidate of the third attempt was carried toward the design as the fourth attempt, without replacing the oscillator in it: its threshold step cut from six ladder units to four, so that it runs near 65 kHz at code 16 with one 22 um unit on each ramp node, a hand-drawn schematic (netgen found it equal to the candidate netlist, 163 devices), and a Magic script that drew it at 409 by 177 um (DRC-clean in Magic and KLayout, LVS-clean in netgen and through signoff's drawn group). The whole-IP runs below used `signoff sim` with the candidate's netlist in place of the oscillator (extracted core, DAC on its schematic) or, for the drawn block, a configuration like signoff/orrbq_osc.toml. The other runs fed the oscillator alone from an ideal current source. None of the candidate's files were committed.
 
 Without mismatch, the schematic candidate in the whole IP was within the tracking limits. Its ratio error at code 16 was +0.25 % at tt, +1.58 % at ss_cold and -0.38 % at ff_hot (track bench), +0.64 and -0.46 % at tt at 0 and 70 C, and codes 0 and 31 were within 0.75 % of code 16 at tt and within 0.9 % at ff_hot. At ss_cold code 31 gave -10.88 % against +1.94 % at code 0. From code 16 to 31 f_OSC rose by 1.357 times, as the leg's current ratio predicts, while the filter's cutoff rose by 1.19 times, because the branch's DAC leg runs out of headroom above about code 20 there. The oscillator's tail also sits 28 mV below VT at code 16 (20 mV above it at tt and 94 mV above at ff_hot), so at ss_cold the leg gives the oscillator 0.85 % more current than it gives the branch. f_OSC was within 0.14 % of its final value 0.3 ms after OSC_EN at tt and ss_cold, but 0.22 % at ff_hot and at tt at 70 C. The cal bench at tt found code 15 and 249.42 Hz, as the third cut's oscillator does, in 26.8 CPU minutes. Run alone from an ideal current source, the oscillator drew 3.03 uA at tt and 4.30 uA at ff_hot, averaged over a period. Run alone with C_OSC doubled, 1.33, 1.53 and 1.59 % of its period at ss_cold, tt and ff_hot did not scale.
 
