@@ -106,7 +106,7 @@ Each block's shortest bench ran once on the extracted core at five crossed corne
 | noise (noise) | 45.3 uV | 50.1 uV | 50.5 uV | 1862 uV | 52.3 uV | 52.6 uV | 40.7 uV |
 | cutoff after calibration (cal) | not run | not run | not run | not run | not run | 240.3 Hz, code 23 | 265.3 Hz, code 10 |
 
-The branch stops working at sf_cold, where VT reaches VDDA and the FVF follower M3 loses its window, and at fs_hot the FVF shunt M4 and the source P1 lose theirs. Start-up stays within 8.7 ms wherever the branch works. Tracking at code 16 misses 2.5 % at ss_plow, ff_phigh and fs_hot, where the MIM corner moves the cutoff more than f_OSC, and at ss_hot and ff_cold, where the PMOS replica drifts against the filter with temperature. The cal bench at those two corners (`signoff sim benches/crossings.toml cal --corner ss_hot,ff_cold --samples 0`, same tree) ends at 240.3 Hz at ss_hot, where the search reaches code 23, and at 265.3 Hz at ff_cold, above the 262.5 Hz limit. doc/failures.md gives the cause and three changes that were tried. These cases stand in the pending list.
+The branch stops working at sf_cold, where VT reaches VDDA and the FVF follower M3 loses its window, and at fs_hot the FVF shunt M4 and the source P1 lose theirs. Start-up stays within 8.7 ms wherever the branch works. Tracking at code 16 misses 2.5 % at ss_plow, ff_phigh and fs_hot, where the MIM corner moves the cutoff more than f_OSC, and at ss_hot and ff_cold, where the PMOS replica drifts against the filter with temperature. The cal bench at those two corners (`signoff sim benches/crossings.toml cal --corner ss_hot,ff_cold --samples 0`, same tree) ends at 240.3 Hz at ss_hot, where the search reaches code 23, and at 265.3 Hz at ff_cold, above the 262.5 Hz limit. The calibration also ends above that limit at ff, 1.62 V and 0 C with the passives low, a corner outside the crossed set, because there too the oscillator runs slow against the filter's gm/C. doc/failures.md gives the cause and three changes that were tried. These cases stand in the pending list.
 
 The tracking row of the table comes from the track bench with its settled start (`make crossings` on the working tree of commit a6fbd1d, same circuit), and the other rows of that run repeat the figures above. The earlier bench, which read f_OSC before it settled, gave +4.6, -0.6, -6.0, -94, -9.7, -7.4 and +6.9 %. At tt the settled ratio error at code 16 is +3.94 % at 0 C, +1.80 % at 27 C and -2.43 % at 70 C (`signoff sim signoff/orrbq.toml track --corner tt --samples 0` with the temperature set, same tree), so the third cut's oscillator drifts by about 6.4 % against the filter over the temperature range.
 

@@ -1,6 +1,6 @@
 # orrbq datasheet
 
-orrbq is a fourth-order 250 Hz low-pass filter for the ECG front end of a wearable patch SoC on SKY130, with its own cutoff calibration. A super-source-follower (SSF) biquad and a flipped-voltage-follower (FVF) biquad are stacked in one replica-biased DC branch, so one current from a 5-bit bias DAC flows through both. At power-up the same DAC leg runs a relaxation oscillator whose frequency follows the followers' gm/C, and the calibration logic sets the code by successive approximation until the oscillator sits at 64 kHz, 256 times the cutoff. The oscillator is then powered down and its current is handed to the filter, which holds its cutoff on about 25 nW.
+orrbq is a fourth-order 250 Hz low-pass filter for the ECG front end of a wearable patch SoC on SKY130, with its own cutoff calibration. A super-source-follower (SSF) biquad and a flipped-voltage-follower (FVF) biquad are stacked in one replica-biased DC branch, so one current from a 5-bit bias DAC flows through both. At power-up the same DAC leg runs a relaxation oscillator whose frequency follows the followers' gm/C, and the calibration logic sets the code by successive approximation until the oscillator sits at 64 kHz, 256 times the cutoff. The oscillator is then powered down and its current is handed to the filter, which holds its cutoff on about 25 nW. The code is found once, at power-up, so the cutoff is trimmed at the temperature and supply of the search and follows them afterwards with the code held. A reset or a new rise of EN runs the search again.
 
 ## Ports
 
@@ -14,7 +14,7 @@ orrbq is a fourth-order 250 Hz low-pass filter for the ECG front end of a wearab
 | IREF | input | 2 nA reference current drawn out of the pin |
 | CLK | input | 32.768 kHz clock at VDDD levels |
 | RSTN | input | active-low reset, asynchronous assertion, release synchronised to CLK |
-| EN | input | enable, synchronised to CLK; low stops a calibration and holds code 13 |
+| EN | input | enable. Low turns the bias DAC off at once, so the filter and the oscillator are powered down and pass no signal. The logic samples EN on CLK, and low also stops a calibration and holds code 13 |
 | DONE | output | high once the code is found and held |
 | CODE[4:0] | output | trim code in use |
 
@@ -64,7 +64,7 @@ The logic and flow rows run once, since no analog corner bears on them. The flow
 
 ## Cutoff spread before and after trim
 
-The yield record (`make yield`, run on the tree of commit ff1b2f9, whose circuit is that of 9de5ab3) runs the model bench over 200 mismatch samples at ss_cold with fixed seeds. Each sample's block benches (extracted core, DAC and oscillator on their schematics) give that sample's model parameters, and the model's search then carries the sample to a code and the model's cutoff at that code. Before trim is the cutoff at code 13, the code held while EN is low.
+The yield record (`make yield`, run on the tree of commit ff1b2f9, whose circuit is that of 9de5ab3) runs the model bench over 200 mismatch samples at ss_cold with fixed seeds. Each sample's block benches (extracted core, DAC and oscillator on their schematics) give that sample's model parameters, and the model's search then carries the sample to a code and the model's cutoff at that code. Before trim is the cutoff at code 13 with the filter biased, the state held in reset with EN high.
 
 | Cutoff over 200 samples at ss_cold | Before trim (code 13) | After the model's search |
 |---|---|---|
@@ -141,7 +141,7 @@ Both benches are functional and run at one analog corner. The logic's timing at 
 
 ## Behavioural model
 
-model/orrbq.va (module orrbq_va) is a Verilog-A model of orrbq_analog with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice through OSDI. It is continuous-time only, since OpenVAF compiles event functions but evaluates them wrongly.
+model/orrbq.va (module orrbq_va) is a Verilog-A model of orrbq_analog with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice through OSDI. It is continuous-time only, since OpenVAF compiles event functions but evaluates them wrongly. It reads no equation from IREF, EN or KICK, so unlike the IP it still passes signal with EN low.
 
 | Part | Equation |
 |---|---|
@@ -185,7 +185,7 @@ These figures are not met and stand in `signoff/pending`, with the changes tried
 |---|---|---|
 | tracking at codes 0 and 31 without mismatch (`make track-ends` on the working tree of commit a6fbd1d, settled start) | -3.38 and +4.23 % at tt, -2.14 and -7.12 % at ss_cold, -4.70 and +4.53 % at ff_hot | within 1 % |
 | VCM (dc bench) | 0.808, 0.924 and 0.646 V at tt, ss_cold and ff_hot | 0.55 to 0.80 V |
-| crossed corners (`make crossings`, commit 9de5ab3) | the branch is dead at sf (1.62 V, 0 C, passives low), the FVF shunt and the SSF source leave their windows at fs (1.62 V, 70 C, passives high), tracking at code 16 misses 2.5 % at five crossed corners, and calibration ends at 265.3 Hz at ff, 1.98 V and 0 C | every corner as the three above |
+| crossed corners (`make crossings`, commit 9de5ab3) | the branch is dead at sf (1.62 V, 0 C, passives low), the FVF shunt and the SSF source leave their windows at fs (1.62 V, 70 C, passives high), tracking at code 16 misses 2.5 % at five crossed corners, and calibration ends above 262.5 Hz at ff and 0 C at both ends of the supply range (265.3 Hz at 1.98 V) | every corner as the three above |
 | CPU time of the cal bench | 17.4 to 19.1 minutes a corner (commit 9de5ab3), 21.0 to 22.5 in the sign-off run of commit 5850947 | at most 10 minutes |
 | tracking over 30 samples at ss_cold, from a settled oscillator (track bench on the working tree of commit dc661bc) | +1.87 to +5.76 % (sigma 0.79 %), 15 samples outside | within 2.5 % |
 
